@@ -3,6 +3,7 @@
 * frequency where |Z_T| leaves +-1 dB of its 10 MHz value); bw_mhz (-3 dB above 10 MHz relative
 * to the 10 MHz value, lowest of codes 0, 8, 15); rt10_c0_kohm, rt10_c15_kohm and peak_db (the
 * largest rise above the 10 MHz value, code 8); rt10_dc5u_kohm (code 8 with 5 uA of DC input, R4).
+.include ../circuits/jortia.sp
 .include fixture.inc
 .control
 * 40 points a decade from 10 kHz: index 120 is 10 MHz exactly.

@@ -1,8 +1,8 @@
 * jortia bench fixture, as the specification's "How each row is measured" defines it:
 * photodiode model = ideal current source into a node with 0.5 pF to VSS and 25 Ohm to IN
 * (current flows into IN); OUT carries the 1 pF ADC sampling load; IREF is 50 uA from an ideal
-* source; trim code 8 (TRIM3 = VDD) unless the deck alters VT0..VT3. Included by every deck.
-.include ../circuits/jortia.sp
+* source; trim code 8 (TRIM3 = VDD) unless the deck alters VT0..VT3. Included by every deck,
+* after the top cell (.include ../circuits/jortia.sp).
 VDD  vdd 0 {vdd}
 IREF vdd iref 50u
 IPD  0 pd dc 0 ac 1

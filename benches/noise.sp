@@ -2,6 +2,7 @@
 * the input (code 8, default sparse solver: KLU breaks .noise). Prints in_50mhz_pa (pA/rtHz at
 * 50 MHz) and in_10mhz_pa; benches/noise_terms.py then prints each budget term's share of the
 * output noise power at 50 MHz (n_<term>_pct), so that a move in the noise shows its cause (R5).
+.include ../circuits/jortia.sp
 .include fixture.inc
 .control
 op

@@ -11,7 +11,7 @@ XMN1  NP  IREF VSS VSS sg13_hv_nmos w=7.5u l=0.45u ng=1
 XMN2  NPC IREF VSS VSS sg13_hv_nmos w=7.5u l=0.45u ng=1
 XMN3  NPX IREF VSS VSS sg13_hv_nmos w=9.5u l=0.45u ng=1
 * MP0: PMOS diode, 20 um / 1 um at 50 uA (M5 = 520 um / 1 um: 1:26 gives I_SS ~ 1.3 mA).
-XMP0  NP  NP  VDD VDD sg13_hv_pmos w=20u l=1u ng=2
+XMP0  NP  NP  VDD VDD sg13_hv_pmos w=15u l=1u ng=1
 * MPC: quarter-width PMOS diode: its Vsg exceeds M5C's by about one overdrive, so M5 keeps ~Vdsat
 * of drain-source voltage (low-voltage cascode).
 XMPC  NPC NPC VDD VDD sg13_hv_pmos w=3.5u l=0.6u ng=1
@@ -19,10 +19,10 @@ XMPC  NPC NPC VDD VDD sg13_hv_pmos w=3.5u l=0.6u ng=1
 XMPXD NPX NPX NSXB VDD sg13_hv_pmos w=5.45u l=1u ng=1
 XRSXB VDD NSXB VSS rppd w=0.5u l=21u b=0
 * MPN: mirrors the PMOS diode into the NMOS cascode references.
-XMPN  NNC NP VDD VDD sg13_hv_pmos w=20u l=1u ng=2
-XMPN1 NC1 NP VDD VDD sg13_hv_pmos w=20u l=1u ng=2
+XMPN  NNC NP VDD VDD sg13_hv_pmos w=15u l=1u ng=1
+XMPN1 NC1 NP VDD VDD sg13_hv_pmos w=15u l=1u ng=1
 * MNC: quarter-width NMOS diode for M7C's gate (low-voltage cascode over M7).
-XMNC  NNC NNC VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=1
+XMNC  NNC NNC VSS VSS sg13_hv_nmos w=1.3u l=0.45u ng=1
 * MC1: narrow NMOS diode in strong inversion: ~1.45 V for M1C's gate, so M1's drain sits ~0.45 V
 * (Vdsat1 ~0.2 V plus margin) and X may fall ~0.4 V in a pulse without pushing M1C into triode.
 XMC1  NC1 NC1 VSS VSS sg13_hv_nmos w=1.3u l=1u ng=1
