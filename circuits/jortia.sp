@@ -3,9 +3,9 @@
 * 1 = VDD adds the unit). Ports in the architecture's SPICE order.
 .subckt jortia IN OUT IREF TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS
 Xbias  IREF VBN VBNC VBNC1 VBP VBPC VBPX VDD VSS tia_bias
-Xservo VS2 VB1 X VBN VBP VG5C VDD VSS tia_servo
+Xservo VS2 VB1 X VBN VBP VBPC VDD VSS tia_servo
 Xin    IN X VB1 VBNC1 VBPX VDD VSS tia_input
-Xg2    X VS2 OUT1 VG5C VBP VBN VDD VSS tia_gain2
+Xg2    X VS2 OUT1 VBP VBPC VDD VSS tia_gain2
 Xcfb   IN VS2 TRIM0 TRIM1 TRIM2 TRIM3 VSS tia_cfb
 Xfol   OUT1 OUT VBN VBNC VDD VSS tia_follower
 .ends jortia

@@ -1,19 +1,19 @@
 * tia_servo: the DC servo of jortia (R4). A gm-C integrator compares VS2, through an RC low-pass,
-* with VREF = VG5C + Vsg(MF): the highest VS2 at which M5C stays saturated, less ~50 mV (MF, in
+* with VREF = VBPC + Vsg(MF): the highest VS2 at which M5C stays saturated, less ~50 mV (MF, in
 * weak inversion, sits just under the PMOS threshold). It drives VB1, the foot of Rbias1, and so
 * the DC level of IN and M1's current; C_INT integrates, a follower drives VB1, C_VB1 decouples.
 * Budget (architecture): <= 50 uA; unity gain <= 20 kHz; VB1 range >= +-0.15 V about IN's DC.
 * Its loop gain is A0 (~170, VB1 -> VS2) times gm_s/(s*C_INT); its path and the C2 path
 * (s*C2*Rbias1) cancel at w0 = sqrt(gm_s/(C_INT*C2*Rbias1)), where Z_T peaks by the open-loop gain:
 * gm_s/C_INT ~ 500 /s keeps w0 near 25 kHz, well under the CF band (notes/failures.md).
-.subckt tia_servo VS2 VB1 X VBN VBP VG5C VDD VSS
+.subckt tia_servo VS2 VB1 X VBN VBP VBPC VDD VSS
 * Sense low-pass: 250 kOhm with 2 pF to VDD (VS2's reference rail), corner 0.32 MHz: pulses on
 * VS2 reach the integrator averaged.
 XRS   VS2  VS2F VSS rppd w=0.5u l=481u b=0
 XCS   VS2F VDD  cap_cmim w=36.5u l=36.5u
 * MF: replica of M5C's threshold (both with bulk on source); 40 um at 2 uA is weak inversion,
 * Vsg ~ Vth - 50 mV.
-XMF   VSS  VG5C VREF VREF sg13_hv_pmos w=40u l=0.6u ng=4
+XMF   VSS  VBPC VREF VREF sg13_hv_pmos w=40u l=0.6u ng=4
 * MFI: ~2 uA into VREF (1:25 of the 50 uA PMOS diode, 10 um / 1 um).
 XMFI  VREF VBP  VDD  VDD  sg13_hv_pmos w=0.6u l=1u ng=1
 * MT: tail, ~40 nA: W/L 1/1250 of the 50 uA NMOS diode.
@@ -35,8 +35,8 @@ XCINT VC   VSS  cap_cmim w=141u l=141u
 * MBF + MBFI: NMOS follower from VC onto VB1 with a 20 uA sink (1:2.5 of the 50 uA diode). The
 * DC input current (dark current, ambient light, +-5 uA) leaves IN through Rbias1 into VB1 and
 * must go somewhere: the follower takes it at ~1/gm ~ 3 kOhm, so that the integrator (whose
-* output is ~1 nA) never has to.
-XMBF  VDD  VC   VB1  VSS  sg13_hv_nmos w=4u l=1u ng=1
+* output is ~1 nA) never has to. L = 4 um: its drain is on VDD, and 1/(gm*r_o) puts supply on VB1.
+XMBF  VDD  VC   VB1  VSS  sg13_hv_nmos w=16u l=4u ng=1
 XMBFI VB1  VBN  VSS  VSS  sg13_hv_nmos w=4u l=0.45u ng=1
 * C_VB1: 10 pF, decouples VB1: the follower's noise and the supply's reach IN only below ~5 MHz.
 XCVB1 VB1  VSS  cap_cmim w=81.6u l=81.6u

@@ -1,0 +1,96 @@
+* jortia loop: phase margin of the feedback loop (IN -> M1 -> X -> M2 -> VS2 -> C2 -> IN) broken at
+* the input of the second stage (X -> gate of M2), and of the DC servo loop broken at VB1. The blocks are wired here as in circuits/jortia.sp, with
+* the two probes inserted. Middlebrook's double injection: run 1 drives the series source (T_v =
+* -v(driver side)/v(load side)), run 2 the shunt source (T_i = -i_series/(i_series + 1)), and
+* T = (T_v*T_i - 1)/(T_v + T_i + 2) keeps the loading and reverse transmission of both sides.
+* Prints pm_deg (the lowest of codes 0, 8 and 15), pm_c0_deg, pm_c8_deg,
+* pm_c15_deg, fc_mhz (code 8 crossover), t10_db (loop gain at 10 MHz, code 8), pm_servo_deg and
+* fs_khz (the servo loop's crossover).
+VDD  vdd 0 {vdd}
+IREF vdd iref 50u
+IPD  0 pd dc 0
+CPD  pd 0 0.5p
+RPD  pd in 25
+CL   out 0 1p
+VT0  t0 0 0
+VT1  t1 0 0
+VT2  t2 0 0
+VT3  t3 0 {vdd}
+Xbias  iref vbn vbnc vbnc1 vbp vbpc vbpx vdd 0 tia_bias
+Xservo vs2 vb1s x vbn vbp vbpc vdd 0 tia_servo
+Xin    in x vb1 vbnc1 vbpx vdd 0 tia_input
+Xg2    xg vs2 out1 vbp vbpc vdd 0 tia_gain2
+Xcfb   in vs2 t0 t1 t2 t3 0 tia_cfb
+Xfol   out1 out vbn vbnc vdd 0 tia_follower
+* main loop probe: X (input stage) -> xg (gate of M2)
+VPM  x  xg dc 0 ac 0
+IPM  0  xg dc 0 ac 0
+* servo loop probe: servo output vb1s -> vb1 (foot of Rbias1)
+VPS  vb1s vb1 dc 0 ac 0
+IPS  0  vb1 dc 0 ac 0
+.control
+foreach c 0 15 8
+  let cc = $c
+  alter @vt0[dc] = (floor(cc/1) - 2*floor(cc/2))*@vdd[dc]
+  alter @vt1[dc] = (floor(cc/2) - 2*floor(cc/4))*@vdd[dc]
+  alter @vt2[dc] = (floor(cc/4) - 2*floor(cc/8))*@vdd[dc]
+  alter @vt3[dc] = (floor(cc/8) - 2*floor(cc/16))*@vdd[dc]
+  alter @vpm[acmag] = 1
+  alter @ipm[acmag] = 0
+  ac dec 40 1meg 10g
+  let tv = -v(x)/v(xg)
+  set run1 = $curplot
+  alter @vpm[acmag] = 0
+  alter @ipm[acmag] = 1
+  ac dec 40 1meg 10g
+  let ti = -i(vpm)/(i(vpm) + 1)
+  let t = ({$run1}.tv*ti - 1)/({$run1}.tv + ti + 2)
+  let tdb = db(t)
+  let tph = 180/pi*cph(t)
+  meas ac fc when tdb=0 fall=last
+  meas ac phc find tph when tdb=0 fall=last
+  let pmc = 180 + phc - 360*floor((180 + phc)/360)
+  set pm_$c = "$&pmc"
+  set fc_$c = "$&fc"
+  meas ac t10 find tdb at=10e6
+  set t10_$c = "$&t10"
+  alter @ipm[acmag] = 0
+end
+let pm0 = $pm_0
+let pm8 = $pm_8
+let pm15 = $pm_15
+let pmmin = pm0
+if pm8 < pmmin
+  let pmmin = pm8
+end
+if pm15 < pmmin
+  let pmmin = pm15
+end
+let fcm = $fc_8/1e6
+let t10 = $t10_8
+echo "pm_deg = $&pmmin"
+echo "pm_c0_deg = $&pm0"
+echo "pm_c8_deg = $&pm8"
+echo "pm_c15_deg = $&pm15"
+echo "fc_mhz = $&fcm"
+echo "t10_db = $&t10"
+* servo loop, code 8
+alter @vps[acmag] = 1
+ac dec 40 10 100meg
+let tv = -v(vb1s)/v(vb1)
+set run1 = $curplot
+alter @vps[acmag] = 0
+alter @ips[acmag] = 1
+ac dec 40 10 100meg
+let ti = -i(vps)/(i(vps) + 1)
+let ts = ({$run1}.tv*ti - 1)/({$run1}.tv + ti + 2)
+let tsdb = db(ts)
+let tsph = 180/pi*cph(ts)
+meas ac fs when tsdb=0 fall=last
+meas ac phs find tsph when tsdb=0 fall=last
+let pms = 180 + phs - 360*floor((180 + phs)/360)
+let fsk = fs/1e3
+echo "pm_servo_deg = $&pms"
+echo "fs_khz = $&fsk"
+.endc
+.end
