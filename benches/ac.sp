@@ -1,8 +1,8 @@
 * jortia ac: |Z_T| = |v(OUT)/i(IPD)| with the 0.5 pF photodiode model, 10 kHz to 2 GHz.
 * Prints: rt10_kohm (code 8, 10 MHz); cf_low_mhz (code 8: scanning down from 10 MHz, the first
 * frequency where |Z_T| leaves +-1 dB of its 10 MHz value); bw_mhz (-3 dB above 10 MHz relative
-* to the 10 MHz value, lowest of codes 0, 8, 15); rt10_c0_kohm, rt10_c15_kohm and peak_db (the
-* largest rise above the 10 MHz value, code 8); rt10_dc5u_kohm (code 8 with 5 uA of DC input, R4).
+* to the 10 MHz value, lowest of codes 0, 8, 15); rt10_c0_kohm, rt10_c15_kohm; lf_peak_db and
+* hf_peak_db (code 8: the largest rise above the 10 MHz value below and above 10 MHz); rt10_dc5u_kohm (code 8 with 5 uA of DC input, R4).
 .include ../circuits/jortia.sp
 .include fixture.inc
 .control
@@ -38,7 +38,8 @@ while i > 0
     break
   end
 end
-let pk = vecmax(zdb)
+let lfpk = vecmax(zdb[0,119])
+let hfpk = vecmax(zdb[121,length(zdb)-1])
 let bwmin = $bw_0
 if $bw_8 < bwmin
   let bwmin = $bw_8
@@ -55,7 +56,8 @@ echo "rt10_c0_kohm = $&rt0"
 echo "rt10_c15_kohm = $&rt15"
 echo "cf_low_mhz = $&cfl"
 echo "bw_mhz = $&bwmhz"
-echo "peak_db = $&pk"
+echo "lf_peak_db = $&lfpk"
+echo "hf_peak_db = $&hfpk"
 * 5 uA of DC input current (dark current, ambient light): the servo must hold the gain.
 alter @ipd[dc] = 5u
 op

@@ -9,6 +9,7 @@ from pathlib import Path
 CU = "w=9.08u l=9.08u"  # 125 fF: 1.5 fF/um2 * 82.4 um2 + 40 aF/um * 36.3 um
 N_C2, N_C1_FIXED, BITS = 8, 24, 4
 W_SW_PER_UNIT = 2.5  # um of switch per unit: equal R_on*C in every group
+RZ_L = "2u"  # R_z: 20 um wide rppd; 260 Ohm/sq * l/20 um + 2 * 1.75 Ohm of contacts
 
 
 def deck() -> str:
@@ -24,7 +25,7 @@ def deck() -> str:
     ]
     L += [f"XC2_{i} IN VS2 cap_cmim {CU}" for i in range(N_C2)]
     L += ["* R_z ~ 30 Ohm ~ 1/(2*gm2): the zero 1/(2*pi*R_z*C1) sits near 1.3 GHz at mid code.",
-          "XRZ VS2 C1T VSS rppd w=20u l=2u b=0",
+          f"XRZ VS2 C1T VSS rppd w=20u l={RZ_L} b=0",
           f"* C1 fixed: {N_C1_FIXED} units to VSS."]
     L += [f"XC1F_{i} C1T VSS cap_cmim {CU}" for i in range(N_C1_FIXED)]
     L += ["* C1 switched: group b has 2^b units on node S<b>; its NMOS switch is 2.5 um wide per unit so",

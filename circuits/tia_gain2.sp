@@ -5,7 +5,8 @@
 * M2: 1200 um at 1.3 mA runs at gm/Id ~ 12 (near weak inversion): gm2 ~ 15 mS for the pole at VS2
 * (gm2/(C1 + C_VS2)); bulk on VS2 (own n-well) so that VS2 follows X with no body effect.
 XM2   OUT1 X    VS2 VS2 sg13_hv_pmos w=1200u l=0.4u ng=60
-* M5: I_SS = 26 x the 50 uA bias diode (MP0, 46 um / 2 um). L = 2 um: these thick-oxide PMOS reach
+* M5: I_SS = 1.15 mA, 23 x the 50 uA bias diode (MP0, 52 um / 2 um); 1.15 mA rather than the
+* planned 1.3 mA keeps OUT1's DC (I_SS*R2) low enough for the 80 uA pulse at 3.0 V and 125 C (R3). L = 2 um: these thick-oxide PMOS reach
 * a useful r_o only ~0.1 V past their saturation voltage, and r_o grows with L; with M5C this keeps
 * r_out at VS2 >> 1/(w*(C1 + C2)) at 2 MHz (CF band). Wide for Vdsat ~0.25 V (headroom, R3); gm5
 * stays ~7 mS, its thermal noise the largest noise term (R5).
@@ -13,7 +14,7 @@ XM5   N5   VBP  VDD VDD sg13_hv_pmos w=1200u l=2u ng=60
 * M5C: cascode, L = 1 um for r_o; wide for a low Vdsat; bulk on its source (own n-well), so its
 * threshold is the one that the servo's replica MF copies; gate on the low-voltage cascode line.
 XM5C  VS2  VBPC N5  N5  sg13_hv_pmos w=1000u l=1u ng=50
-* R2: 1.08 kOhm puts the untrimmed mid-code Z_T (tt ~5.15 kOhm) where R2's +-10 % process spread
+* R2: 1.01 kOhm puts the untrimmed mid-code Z_T (tt ~5.0 kOhm) where R2's +-10 % process spread
 * stays inside the trim window [5.0/s15, 5.0/s0] ~ [4.3, 6.2] kOhm at every corner.
-XR2   OUT1 VSS VSS rppd w=4u l=16.4u b=0
+XR2   OUT1 VSS VSS rppd w=4u l=15.4u b=0
 .ends tia_gain2

@@ -1,33 +1,38 @@
 * tia_servo: the DC servo of jortia (R4). A gm-C integrator compares VS2, through an RC low-pass,
-* with VREF = VBPC + Vsg(MF): the highest VS2 at which M5C stays saturated, less ~50 mV (MF, in
-* weak inversion, sits just under the PMOS threshold). It drives VB1, the foot of Rbias1, and so
-* the DC level of IN and M1's current; C_INT integrates, a follower drives VB1, C_VB1 decouples.
+* with VREF = VBPC + Vsg(MF): the highest VS2 at which M5C stays saturated, less ~0.1 V (MF, in
+* weak inversion, sits just under the PMOS threshold). Its output VC drives VB1, the foot of
+* Rbias1, through a follower, and so the DC level of IN and M1's current.
 * Budget (architecture): <= 50 uA; unity gain <= 20 kHz; VB1 range >= +-0.15 V about IN's DC.
 * Its loop gain is A0 (~170, VB1 -> VS2) times gm_s/(s*C_INT); its path and the C2 path
 * (s*C2*Rbias1) cancel at w0 = sqrt(gm_s/(C_INT*C2*Rbias1)), where Z_T peaks by the open-loop gain:
-* gm_s/C_INT ~ 500 /s keeps w0 near 25 kHz, well under the CF band (notes/failures.md).
+* gm_s/C_INT ~ 200 /s keeps w0 near 10 kHz, under the CF band (notes/failures.md). VS2's error
+* saturates at ~1 V (a rail), so the integrator's rate is at most gm_s*1 V/C_INT: the input pair
+* is degenerated to stay linear over +-1 V, and two detectors on X move VC fast when the loop is
+* far out (start-up, steps of DC input current).
 .subckt tia_servo VS2 VB1 X VBN VBP VBPC VDD VSS
 * Sense low-pass: 250 kOhm with 2 pF to VDD (VS2's reference rail), corner 0.32 MHz: pulses on
 * VS2 reach the integrator averaged.
 XRS   VS2  VS2F VSS rppd w=0.5u l=481u b=0
 XCS   VS2F VDD  cap_cmim w=36.5u l=36.5u
-* MF: replica of M5C's threshold (both with bulk on source); 40 um at 2 uA is weak inversion,
-* Vsg ~ Vth - 50 mV.
+* MF: replica of M5C's threshold (both with bulk on source); 40 um at ~1.3 uA is weak inversion.
 XMF   VSS  VBPC VREF VREF sg13_hv_pmos w=40u l=0.6u ng=4
-* MFI: ~2 uA into VREF (1:25 of the 50 uA PMOS diode, 10 um / 1 um).
+* MFI: ~1.3 uA into VREF (1:38 of the 50 uA PMOS diode, 46 um / 2 um).
 XMFI  VREF VBP  VDD  VDD  sg13_hv_pmos w=0.6u l=1u ng=1
-* MT: tail, ~40 nA: W/L 1/1250 of the 50 uA NMOS diode.
-XMT   NT   VBN  VSS  VSS  sg13_hv_nmos w=0.2u l=11u ng=1
-* MA/MB: input pair, long (offset, and gm/Id lowest in strong inversion): gm ~ 0.4 uS at 20 nA.
-XMA   NA   VS2F NT   VSS  sg13_hv_nmos w=0.5u l=20u ng=1
-XMB   NB   VREF NT   VSS  sg13_hv_nmos w=0.5u l=20u ng=1
-* PA/PB: PMOS diode loads; PAO mirrors MA's current 1:20 into VC, PBO mirrors MB's 1:20 into the
-* NMOS mirror NDI/NDO that draws it from VC (symmetrical OTA: VC rises when VS2 > VREF).
-* The 1:20 brings gm_s to ~15 nS: with C_INT = 30 pF, unity gain ~10 kHz at A0 ~ 170.
-XPA   NA   NA   VDD  VDD  sg13_hv_pmos w=4u l=4u ng=1
-XPAO  VC   NA   VDD  VDD  sg13_hv_pmos w=0.2u l=4u ng=1
-XPB   NB   NB   VDD  VDD  sg13_hv_pmos w=4u l=4u ng=1
-XPBO  ND   NB   VDD  VDD  sg13_hv_pmos w=0.2u l=4u ng=1
+* MA/MB: input pair, each on its own ~0.5 uA tail (MTA/MTB, 1:100 of the NMOS diode), joined by
+* RD = 1.9 MOhm: gm = 1/(RD + 2/gm_m) ~ 0.5 uS, linear while |VS2F - VREF| < 0.5 uA * 2 MOhm ~ 1 V.
+XMA   NA   VS2F SA   VSS  sg13_hv_nmos w=2u l=2u ng=1
+XMB   NB   VREF SB   VSS  sg13_hv_nmos w=2u l=2u ng=1
+XRD   SA   SB   VSS  rppd w=0.4u l=2900u b=0
+XMTA  SA   VBN  VSS  VSS  sg13_hv_nmos w=0.4u l=0.9u ng=1
+XMTB  SB   VBN  VSS  VSS  sg13_hv_nmos w=0.4u l=0.9u ng=1
+* PA/PB: PMOS diode loads; PAO mirrors MA's current ~1:170 into VC, PBO mirrors MB's ~1:170 into
+* the NMOS mirror NDI/NDO that draws it from VC (symmetrical OTA: VC rises when VS2 > VREF).
+* The ~1:170 brings gm_s to ~6 nS (and its output to +-6 nA): with C_INT = 30 pF, unity gain
+* <= 10 kHz where A0 is highest (slow_cold), for a servo phase margin >= 60 deg (R4).
+XPA   NA   NA   VDD  VDD  sg13_hv_pmos w=10u l=2u ng=1
+XPAO  VC   NA   VDD  VDD  sg13_hv_pmos w=0.3u l=10u ng=1
+XPB   NB   NB   VDD  VDD  sg13_hv_pmos w=10u l=2u ng=1
+XPBO  ND   NB   VDD  VDD  sg13_hv_pmos w=0.3u l=10u ng=1
 XNDI  ND   ND   VSS  VSS  sg13_hv_nmos w=1u l=4u ng=1
 XNDO  VC   ND   VSS  VSS  sg13_hv_nmos w=1u l=4u ng=1
 * C_INT: 30 pF integrating capacitor on VC.
@@ -35,18 +40,26 @@ XCINT VC   VSS  cap_cmim w=141u l=141u
 * MBF + MBFI: NMOS follower from VC onto VB1 with a 20 uA sink (1:2.5 of the 50 uA diode). The
 * DC input current (dark current, ambient light, +-5 uA) leaves IN through Rbias1 into VB1 and
 * must go somewhere: the follower takes it at ~1/gm ~ 3 kOhm, so that the integrator (whose
-* output is ~1 nA) never has to. L = 4 um: its drain is on VDD, and 1/(gm*r_o) puts supply on VB1.
+* output is a few nA) never has to. L = 4 um: its drain is on VDD, and 1/(gm*r_o) puts supply on VB1.
 XMBF  VDD  VC   VB1  VSS  sg13_hv_nmos w=16u l=4u ng=1
-XMBFI VB1  VBN  VSS  VSS  sg13_hv_nmos w=4u l=0.45u ng=1
+XMBFI VB1  VBN  VSS  VSS  sg13_hv_nmos w=8u l=0.45u ng=1
 * C_VB1: 10 pF, decouples VB1: the follower's noise and the supply's reach IN only below ~5 MHz.
 XCVB1 VB1  VSS  cap_cmim w=81.6u l=81.6u
-* Start-up. At power-up C_INT is empty: VB1 = 0, M1 is off and RL holds X at VDD. MDET (gate on X)
-* is then off and MDS holds S low, so MSU feeds MLIM's ~2.5 uA into C_INT (~80 mV/us). Once VB1
-* nears IN's working level, M1 conducts and X falls by more than a threshold within ~0.1 us: MDET
-* pulls S to VDD and MSU is off, leaving the integrator a few mV to finish. In operation X stays at
-* least ~1.2 V below VDD (X = VS2 - Vsg2, VS2 <= VDD - 0.5 V), so MSU stays off (its gate on VDD).
+* Up detector (start-up). At power-up C_INT is empty: VB1 = 0, M1 is off and the load holds X near
+* VDD. MDET (gate on X) is then off and MDS holds S low, so MSU feeds MLIM's ~3 uA into C_INT
+* (~0.1 V/us). Once VB1 nears IN's working level, M1 conducts and X falls by more than a PMOS
+* threshold: MDET pulls S to VDD and MSU is off. In operation X stays at least ~1.2 V below VDD
+* (X = VS2 - Vsg2, VS2 <= VDD - 0.5 V), so MSU stays off (its gate on VDD).
 XMDET S    X    VDD  VDD  sg13_hv_pmos w=1u l=1u ng=1
-XMDS  S    VBN  VSS  VSS  sg13_hv_nmos w=0.5u l=2u ng=1
+XMDS  S    VBN  VSS  VSS  sg13_hv_nmos w=1u l=2u ng=1
 XMLIM NL   VBP  VDD  VDD  sg13_hv_pmos w=1.5u l=1u ng=1
 XMSU  VC   S    NL   VDD  sg13_hv_pmos w=1u l=0.5u ng=1
+* Down detector. When VC overshoots (start-up) or a step of DC input current drives IN up, X
+* falls to its floor (~0.3 V): MXD (gate on X) is then off, MXP pulls D high and MFD draws MFL's
+* ~0.2 uA from C_INT (~7 mV/us) until X is back above an NMOS threshold. In operation X stays
+* above ~1.0 V (its lowest, in an 80 uA pulse at slow_cold), so MFD stays off (its gate near VSS).
+XMXD  D    X    VSS  VSS  sg13_hv_nmos w=1u l=1u ng=1
+XMXP  D    VBP  VDD  VDD  sg13_hv_pmos w=0.4u l=2u ng=1
+XMFD  VC   D    NFD  VSS  sg13_hv_nmos w=1u l=1u ng=1
+XMFL  NFD  VBN  VSS  VSS  sg13_hv_nmos w=0.4u l=2u ng=1
 .ends tia_servo
