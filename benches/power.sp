@@ -4,15 +4,14 @@
 * was more than 10 mV from its final value) and idd_ma.
 .include ../circuits/jortia.sp
 .include fixture.inc
-.param tend=300u
 .control
 let vfin = @vdd[dc]
 alter @vdd[pwl] = [ 0 0 1u $&vfin ]
 save v(out) v(xdut.vs2) i(vdd)
-tran 10n 300u
-meas tran iavg avg i(vdd) from=299u to=300u
-meas tran vsf find v(xdut.vs2) at=300u
-meas tran outf find v(out) at=300u
+tran 10n 500u
+meas tran iavg avg i(vdd) from=499u to=500u
+meas tran vsf find v(xdut.vs2) at=500u
+meas tran outf find v(out) at=500u
 let pwr = -iavg*vfin*1e3
 let idd = -iavg*1e3
 let dev = abs(v(xdut.vs2) - vsf)

@@ -9,7 +9,7 @@ from pathlib import Path
 CU = "w=9.08u l=9.08u"  # 125 fF: 1.5 fF/um2 * 82.4 um2 + 40 aF/um * 36.3 um
 N_C2, N_C1_FIXED, BITS = 8, 24, 4
 W_SW_PER_UNIT = 2.5  # um of switch per unit: equal R_on*C in every group
-RZ_L = "2u"  # R_z: 20 um wide rppd; 260 Ohm/sq * l/20 um + 2 * 1.75 Ohm of contacts
+RZ_L = "3.5u"
 
 
 def deck() -> str:
@@ -24,7 +24,8 @@ def deck() -> str:
         "* C2 units: top plate (PLUS) on IN, bottom plate with its substrate parasitic on the driven VS2.",
     ]
     L += [f"XC2_{i} IN VS2 cap_cmim {CU}" for i in range(N_C2)]
-    L += ["* R_z ~ 30 Ohm ~ 1/(2*gm2): the zero 1/(2*pi*R_z*C1) sits near 1.3 GHz at mid code.",
+    L += ["* R_z ~ 50 Ohm ~ 1/(2*gm2): the zero 1/(2*pi*R_z*C1) sits near 0.8 GHz at mid code and buys",
+          "* ~3 deg of phase margin and less peaking for a little bandwidth.",
           f"XRZ VS2 C1T VSS rppd w=20u l={RZ_L} b=0",
           f"* C1 fixed: {N_C1_FIXED} units to VSS."]
     L += [f"XC1F_{i} C1T VSS cap_cmim {CU}" for i in range(N_C1_FIXED)]

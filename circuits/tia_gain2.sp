@@ -1,10 +1,12 @@
 * tia_gain2: second stage of jortia. M2 (PMOS) follows X onto VS2 and carries
 * I_SS + i_in*(1 + C1/C2) into R2; M5 + M5C give the cascoded I_SS into VS2.
-* Budget (architecture, tt 3.3 V): I_SS ~ 1.3 mA, gm2 >= 15 mS, R2 ~ 1.0 kOhm / A_f.
+* Budget (architecture, tt 3.3 V): I_SS ~ 1.3 mA, gm2 >= 15 mS, R2 ~ 1.0 kOhm / A_f; as built
+* I_SS = 1.15 mA and gm2 ~ 11.5 mS (headroom, R3; see notes/failures.md), R2 = 1.01 kOhm.
 .subckt tia_gain2 X VS2 OUT1 VBP VBPC VDD VSS
-* M2: 1200 um at 1.3 mA runs at gm/Id ~ 12 (near weak inversion): gm2 ~ 15 mS for the pole at VS2
-* (gm2/(C1 + C_VS2)); bulk on VS2 (own n-well) so that VS2 follows X with no body effect.
-XM2   OUT1 X    VS2 VS2 sg13_hv_pmos w=1200u l=0.4u ng=60
+* M2: 800 um at 1.15 mA (gm/Id ~ 10, gm2 ~ 11.5 mS) for the pole at VS2, gm2/(C1 + C_VS2); wider
+* gave more gm2 but its drain capacitance on OUT1 cost more bandwidth than the gm2 returned. Bulk
+* on VS2 (own n-well) so that VS2 follows X with no body effect.
+XM2   OUT1 X    VS2 VS2 sg13_hv_pmos w=800u l=0.4u ng=40
 * M5: I_SS = 1.15 mA, 23 x the 50 uA bias diode (MP0, 52 um / 2 um); 1.15 mA rather than the
 * planned 1.3 mA keeps OUT1's DC (I_SS*R2) low enough for the 80 uA pulse at 3.0 V and 125 C (R3). L = 2 um: these thick-oxide PMOS reach
 * a useful r_o only ~0.1 V past their saturation voltage, and r_o grows with L; with M5C this keeps
