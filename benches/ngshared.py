@@ -10,8 +10,11 @@ import ctypes.util
 import re
 import sys
 
+# As signoff counts errors, plus an operating point that did not converge: ngspice then goes on
+# from a failed one ('source stepping failed') or a transient one ('Transient op').
 _ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|"
-                    r"interrupted due to error|Timestep too small|no such command")
+                    r"interrupted due to error|Timestep too small|no such command|"
+                    r"source stepping failed|Transient op")
 
 
 _FIGURE = re.compile(r"^\s*[\w.]+\s*=")

@@ -8,10 +8,10 @@
 * on VS2 (own n-well) so that VS2 follows X with no body effect.
 XM2   OUT1 X    VS2 VS2 sg13_hv_pmos w=800u l=0.4u ng=40
 * M5: I_SS = 1.15 mA, 23 x the 50 uA bias diode (MP0, 52 um / 2 um); 1.15 mA rather than the
-* planned 1.3 mA keeps OUT1's DC (I_SS*R2) low enough for the 80 uA pulse at 3.0 V and 125 C (R3). L = 2 um: these thick-oxide PMOS reach
-* a useful r_o only ~0.1 V past their saturation voltage, and r_o grows with L; with M5C this keeps
-* r_out at VS2 >> 1/(w*(C1 + C2)) at 2 MHz (CF band). Wide for Vdsat ~0.25 V (headroom, R3); gm5
-* stays ~7 mS, its thermal noise the largest noise term (R5).
+* planned 1.3 mA lowers OUT1's DC (I_SS*R2) by ~0.15 V for the 80 uA pulse at 3.0 V (R3). L = 2 um:
+* these thick-oxide PMOS reach a useful r_o only ~0.1 V past their saturation voltage, and r_o
+* grows with L; with M5C this keeps r_out at VS2 >> 1/(w*(C1 + C2)) at 2 MHz (CF band). Wide for
+* Vdsat ~0.25 V (headroom, R3); gm5 ~6 mS, its thermal noise the largest noise term (R5).
 XM5   N5   VBP  VDD VDD sg13_hv_pmos w=1200u l=2u ng=60
 * M5C: cascode, L = 1 um for r_o; wide for a low Vdsat; bulk on its source (own n-well), so its
 * threshold is the one that the servo's replica MF copies; gate on the low-voltage cascode line.

@@ -7,7 +7,7 @@
 * (s*C2*Rbias1) cancel at w0 = sqrt(gm_s/(C_INT*C2*Rbias1)), where Z_T peaks by the open-loop gain:
 * gm_s/C_INT ~ 200 /s keeps w0 near 10 kHz, under the CF band (notes/failures.md). VS2's error
 * saturates at ~1 V (a rail), so the integrator's rate is at most gm_s*1 V/C_INT: the input pair
-* is degenerated to stay linear over +-1 V, and two detectors on X move VC fast when the loop is
+* is degenerated to stay linear over +-0.5 V, and two detectors on X move VC fast when the loop is
 * far out (start-up, steps of DC input current).
 .subckt tia_servo VS2 VB1 X VBN VBP VBPC VDD VSS
 * Sense low-pass: 250 kOhm with 2 pF to VDD (VS2's reference rail), corner 0.32 MHz: pulses on
@@ -18,23 +18,27 @@ XCS   VS2F VDD  cap_cmim w=36.5u l=36.5u
 XMF   VSS  VBPC VREF VREF sg13_hv_pmos w=40u l=0.6u ng=4
 * MFI: ~1.3 uA into VREF (1:38 of the 50 uA PMOS diode, 46 um / 2 um).
 XMFI  VREF VBP  VDD  VDD  sg13_hv_pmos w=0.6u l=1u ng=1
-* MA/MB: input pair, each on its own ~0.5 uA tail (MTA/MTB, 1:100 of the NMOS diode), joined by
-* RD = 1.9 MOhm: gm = 1/(RD + 2/gm_m) ~ 0.5 uS, linear while |VS2F - VREF| < 0.5 uA * 2 MOhm ~ 1 V.
+* MA/MB: input pair on one ~1 uA tail (MT, 1:50 of the 20 um NMOS diode), each source through
+* 0.5 MOhm (RDA, RDB) to the tail: gm = 1/(RDA + RDB + 2/gm_m) ~ 0.9 uS, linear while
+* |VS2F - VREF| < 0.5 uA * 1 MOhm ~ 0.5 V. One tail, so that its mismatch is common mode: two
+* tails with a resistor between them turned their ~10 % mismatch into ~0.3 V of servo offset.
 XMA   NA   VS2F SA   VSS  sg13_hv_nmos w=2u l=2u ng=1
 XMB   NB   VREF SB   VSS  sg13_hv_nmos w=2u l=2u ng=1
-XRD   SA   SB   VSS  rppd w=0.4u l=2900u b=0
-XMTA  SA   VBN  VSS  VSS  sg13_hv_nmos w=0.4u l=0.9u ng=1
-XMTB  SB   VBN  VSS  VSS  sg13_hv_nmos w=0.4u l=0.9u ng=1
-* PA/PB: PMOS diode loads; PAO mirrors MA's current ~1:170 into VC, PBO mirrors MB's ~1:170 into
+XRDA  SA   ST   VSS  rppd w=0.5u l=960u b=0
+XRDB  SB   ST   VSS  rppd w=0.5u l=960u b=0
+XMT   ST   VBN  VSS  VSS  sg13_hv_nmos w=0.8u l=0.9u ng=1
+* PA/PB: PMOS diode loads; PAO mirrors MA's current 1:290 into VC, PBO mirrors MB's 1:290 into
 * the NMOS mirror NDI/NDO that draws it from VC (symmetrical OTA: VC rises when VS2 > VREF).
-* The ~1:170 brings gm_s to ~6 nS (and its output to +-6 nA): with C_INT = 30 pF, unity gain
-* <= 10 kHz where A0 is highest (slow_cold), for a servo phase margin >= 60 deg (R4).
-XPA   NA   NA   VDD  VDD  sg13_hv_pmos w=10u l=2u ng=1
-XPAO  VC   NA   VDD  VDD  sg13_hv_pmos w=0.3u l=10u ng=1
-XPB   NB   NB   VDD  VDD  sg13_hv_pmos w=10u l=2u ng=1
-XPBO  ND   NB   VDD  VDD  sg13_hv_pmos w=0.3u l=10u ng=1
-XNDI  ND   ND   VSS  VSS  sg13_hv_nmos w=1u l=4u ng=1
-XNDO  VC   ND   VSS  VSS  sg13_hv_nmos w=1u l=4u ng=1
+* The 1:290 brings gm_s to ~6 nS (its output to +-3 nA): with C_INT = 30 pF, unity gain <= 10 kHz
+* where A0 is highest (slow_cold), for a servo phase margin >= 60 deg (R4). The mirror devices are
+* long and large (58 um2 and more) because their mismatch, referred to VS2, is scaled by the pair's
+* wide linear range: ~2.5 % of current mismatch is ~15 mV of servo offset.
+XPA   NA   NA   VDD  VDD  sg13_hv_pmos w=20u l=4u ng=1
+XPAO  VC   NA   VDD  VDD  sg13_hv_pmos w=1u l=58u ng=1
+XPB   NB   NB   VDD  VDD  sg13_hv_pmos w=20u l=4u ng=1
+XPBO  ND   NB   VDD  VDD  sg13_hv_pmos w=1u l=58u ng=1
+XNDI  ND   ND   VSS  VSS  sg13_hv_nmos w=4u l=16u ng=1
+XNDO  VC   ND   VSS  VSS  sg13_hv_nmos w=4u l=16u ng=1
 * C_INT: 30 pF integrating capacitor on VC.
 XCINT VC   VSS  cap_cmim w=141u l=141u
 * MBF + MBFI: NMOS follower from VC onto VB1 with a 20 uA sink (1:2.5 of the 50 uA diode). The
