@@ -18,9 +18,10 @@ XMN3  N3C  NB0 VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2
 XMN3C NPX  IREF N3C VSS sg13_hv_nmos w=20u l=0.45u ng=2
 * MP0: PMOS diode, 52 um / 2 um at 50 uA (M5 = 1200 um / 2 um: 1:23 gives I_SS ~ 1.15 mA).
 XMP0  NP  NP  VDD VDD sg13_hv_pmos w=52u l=2u ng=2
-* MPC: quarter-width PMOS diode: its Vsg exceeds M5C's by about one overdrive, so M5 keeps ~Vdsat
-* of drain-source voltage (low-voltage cascode).
-XMPC  NPC NPC VDD VDD sg13_hv_pmos w=3.5u l=0.6u ng=1
+* MPC: narrow PMOS diode (low-voltage cascode line VBPC for M5C): its Vsg exceeds M5C's by M5's
+* Vdsat plus ~0.1 V, the least margin at which M5's r_o (L = 2 um) still holds r_out at VS2 (CF
+* band); less margin returns headroom to the 80 uA pulse at slow_cold (R3).
+XMPC  NPC NPC VDD VDD sg13_hv_pmos w=4.3u l=0.6u ng=1
 * MPX + RSXB: replica of the input stage's degenerated load at 1:22 (120 um/5.45 um, 0.5 k*22).
 XMPXD NPX NPX NSXB VDD sg13_hv_pmos w=5.45u l=1u ng=1
 XRSXB VDD NSXB VSS rppd w=0.5u l=21u b=0

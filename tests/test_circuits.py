@@ -1,0 +1,86 @@
+"""The blocks in circuits/ are transistor-level and use only the devices the specification allows:
+sg13_hv MOS, rppd resistors, cap_cmim capacitors (and the kit's isolbox for the follower's isolated
+p-well). jortia.sp is hierarchy only, over exactly the leaf cells that signoff/jortia.toml lists."""
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CIRCUITS = ROOT / "circuits"
+ALLOWED = {"sg13_hv_nmos", "sg13_hv_pmos", "rppd", "cap_cmim", "isolbox"}
+CONFIG = tomllib.loads((ROOT / "signoff" / "jortia.toml").read_text())
+LEAVES = CONFIG["library"]["cells"]
+
+
+def cards(path):
+    """Element and dot cards of a SPICE file, continuation lines joined, comments dropped."""
+    out = []
+    for line in path.read_text().splitlines():
+        line = line.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:]
+        else:
+            out.append(line.strip())
+    return out
+
+
+def subckt(path):
+    """(name, ports, element cards) of the one .subckt a file holds."""
+    cs = cards(path)
+    heads = [c for c in cs if c.lower().startswith(".subckt")]
+    assert len(heads) == 1, f"{path.name}: one .subckt a file"
+    head = heads[0].split()
+    body = [c for c in cs if not c.startswith(".")]
+    return head[1], head[2:], body
+
+
+def instance_cell(card):
+    """The subcircuit an X card instantiates: the last word before the first name=value."""
+    words = card.split()
+    names = [w for w in words[1:] if "=" not in w]
+    return names[-1]
+
+
+@pytest.mark.parametrize("leaf", LEAVES)
+def test_leaf_is_transistor_level(leaf):
+    name, _, body = subckt(CIRCUITS / f"{leaf}.sp")
+    assert name == leaf
+    assert body, f"{leaf} is empty"
+    for card in body:
+        assert card[0].upper() == "X", f"{leaf}: ideal or non-kit element '{card}'"
+        cell = instance_cell(card)
+        assert cell in ALLOWED, f"{leaf}: device '{cell}' is not allowed ({card})"
+
+
+def test_mos_are_high_voltage_and_sized():
+    for leaf in LEAVES:
+        for card in subckt(CIRCUITS / f"{leaf}.sp")[2]:
+            if "sg13_hv_" in card:
+                params = dict(re.findall(r"(\w+)=(\S+)", card))
+                assert {"w", "l"} <= params.keys(), f"{leaf}: unsized MOS '{card}'"
+
+
+def test_top_is_hierarchy_of_the_leaves():
+    name, ports, body = subckt(CIRCUITS / "jortia.sp")
+    assert name == "jortia"
+    assert ports == ["IN", "OUT", "IREF", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "VDD", "VSS"]
+    used = [instance_cell(card) for card in body]
+    assert all(card[0].upper() == "X" for card in body)
+    assert sorted(used) == sorted(LEAVES)
+
+
+def test_every_circuit_file_is_listed():
+    files = {p.stem for p in CIRCUITS.glob("*.sp")}
+    assert files == set(LEAVES) | {"jortia"}
+
+
+def test_cfb_is_what_its_generator_writes():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("gen_cfb", CIRCUITS / "gen_cfb.py")
+    gen = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(gen)
+    assert (CIRCUITS / "tia_cfb.sp").read_text() == gen.deck()
