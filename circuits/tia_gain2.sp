@@ -16,7 +16,7 @@ XM5   N5   VBP  VDD VDD sg13_hv_pmos w=1200u l=2u ng=60
 * M5C: cascode, L = 1 um for r_o; wide for a low Vdsat; bulk on its source (own n-well), so its
 * threshold is the one that the servo's replica MF copies; gate on the low-voltage cascode line.
 XM5C  VS2  VBPC N5  N5  sg13_hv_pmos w=1000u l=1u ng=50
-* R2: 1.01 kOhm puts the untrimmed mid-code Z_T (tt ~5.0 kOhm) where R2's +-10 % process spread
+* R2: 1.0 kOhm puts the untrimmed mid-code Z_T (tt ~4.95 kOhm) where R2's +-10 % process spread
 * stays inside the trim window [5.0/s15, 5.0/s0] ~ [4.3, 6.2] kOhm at every corner.
-XR2   OUT1 VSS VSS rppd w=4u l=15.4u b=0
+XR2   OUT1 VSS VSS rppd w=4u l=15.2u b=0
 .ends tia_gain2
