@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test constants clean
+.PHONY: sim test constants results clean
 
 # The whole TIA at typical (tt, 27 C, 3.3 V) as transistors: a gain sweep through 10 MHz at codes
 # 0, 8 and 15, and 5 ns pulses up to 80 uA; writes docs/gain.png and docs/pulse.png.
@@ -21,3 +21,7 @@ constants:
 
 clean:
 	rm -rf build .pytest_cache tests/__pycache__ tests/after_signoff/__pycache__ trim/__pycache__ benches/__pycache__
+
+# Rewrites README.md's results table from the last signoff run (build/signoff/jortia).
+results:
+	$(PYTHON) docs/results.py $$(git rev-parse --short HEAD)

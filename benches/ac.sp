@@ -2,7 +2,8 @@
 * Prints: rt10_kohm (code 8, 10 MHz); cf_low_mhz (code 8: scanning down from 10 MHz, the first
 * frequency where |Z_T| leaves +-1 dB of its 10 MHz value); bw_mhz (-3 dB above 10 MHz relative
 * to the 10 MHz value, lowest of codes 0, 8, 15); rt10_c0_kohm, rt10_c15_kohm; lf_peak_db and
-* hf_peak_db (code 8: the largest rise above the 10 MHz value below and above 10 MHz); rt10_dc5u_kohm (code 8 with 5 uA of DC input, R4).
+* hf_peak_db (code 8: the largest rise above the 10 MHz value below and above 10 MHz); rt10_dc5u_kohm (code 8 with 5 uA of DC input, R4); af_10mhz (the
+* follower's gain |v(OUT)/v(OUT1)| at 10 MHz, code 8, R1).
 .include ../circuits/jortia.sp
 .include fixture.inc
 .control
@@ -58,6 +59,10 @@ echo "cf_low_mhz = $&cfl"
 echo "bw_mhz = $&bwmhz"
 echo "lf_peak_db = $&lfpk"
 echo "hf_peak_db = $&hfpk"
+* the follower's gain A_f at 10 MHz, code 8 (R1)
+let af = mag(v(out)/v(xdut.out1))
+let af10 = af[120]
+echo "af_10mhz = $&af10"
 * 5 uA of DC input current (dark current, ambient light): the servo must hold the gain.
 alter @ipd[dc] = 5u
 op

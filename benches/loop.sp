@@ -4,8 +4,9 @@
 * -v(driver side)/v(load side)), run 2 the shunt source (T_i = -i_series/(i_series + 1)), and
 * T = (T_v*T_i - 1)/(T_v + T_i + 2) keeps the loading and reverse transmission of both sides.
 * Prints pm_deg (the lowest of codes 0, 8 and 15), pm_c0_deg, pm_c8_deg,
-* pm_c15_deg, fc_mhz (code 8 crossover), t10_db (loop gain at 10 MHz, code 8), pm_servo_deg and
-* fs_khz (the servo loop's crossover).
+* pm_c15_deg, fc_mhz (code 8 crossover), t10_db (loop gain at 10 MHz, code 8), a0 (|v(X)/v(IN)|
+* at 100 kHz with the loop broken, code 8: the input stage's low-frequency gain, R7), pm_servo_deg
+* and fs_khz (the servo loop's crossover).
 VDD  vdd 0 {vdd}
 IREF vdd iref 50u
 IPD  0 pd dc 0
@@ -37,12 +38,14 @@ foreach c 0 15 8
   alter @vt3[dc] = (floor(cc/8) - 2*floor(cc/16))*@vdd[dc]
   alter @vpm[acmag] = 1
   alter @ipm[acmag] = 0
-  ac dec 40 1meg 10g
+  ac dec 40 100k 10g
   let tv = -v(x)/v(xg)
+  let a0c = mag(v(x)[0]/v(in)[0])
+  set a0_$c = "$&a0c"
   set run1 = $curplot
   alter @vpm[acmag] = 0
   alter @ipm[acmag] = 1
-  ac dec 40 1meg 10g
+  ac dec 40 100k 10g
   let ti = -i(vpm)/(i(vpm) + 1)
   let t = ({$run1}.tv*ti - 1)/({$run1}.tv + ti + 2)
   let tdb = db(t)
@@ -68,7 +71,9 @@ if pm15 < pmmin
 end
 let fcm = $fc_8/1e6
 let t10 = $t10_8
+let a0 = $a0_8
 echo "pm_deg = $&pmmin"
+echo "a0 = $&a0"
 echo "pm_c0_deg = $&pm0"
 echo "pm_c8_deg = $&pm8"
 echo "pm_c15_deg = $&pm15"

@@ -1,0 +1,95 @@
+# Design failures met
+
+Each entry: symptom, cause, fix. Figures are from `signoff sim signoff/jortia.toml BENCH --corner C`
+or plain ngspice runs of the blocks at the time; the current figures are in README.md.
+
+## F1 Servo loop peaked |Z_T| by 40 kOhm at 400 kHz
+- Symptom: |Z_T| of 40 kOhm at 400 kHz (8x the band), phase swinging through 0, at tt.
+- Cause: the plan's gm-C servo (gm_s ~5 uS on C_VB1 = 10 pF) acts through A0 (~170): its unity gain
+  was ~0.5 MHz, not ~10 kHz. Its path (an integrator) and the C2 path (a differentiator) feed IN with
+  opposite phase and cancel at w0 = sqrt(gm_s/(C*C2*Rbias1)); there the loop gain is zero and |Z_T|
+  is the open-loop gain.
+- Fix: gm_s/C_INT ~ 200 /s (a degenerated pair, 1:290 output mirrors, C_INT = 30 pF): servo unity
+  gain 2.5-6.6 kHz, w0 ~ 10 kHz, phase margin >= 78 deg (loop bench).
+
+## F2 The DC input current had no path
+- Symptom: |Z_T| of 75 kOhm at 100 Hz with the servo closed.
+- Cause: DC input current leaves IN through Rbias1 into VB1, which only the servo's output (nA)
+  could take.
+- Fix: a follower (MBF, 20 uA sink) drives VB1 from the integrator node VC; rt10_dc5u_kohm in the ac
+  bench shows the gain with 5 uA of DC input.
+
+## F3 Start-up chain broke the operating point
+- Symptom: 'source stepping failed' at tt, -40 C, 3.3 V; ngspice went on from a wrong point.
+- Cause: two NMOS diodes from X to VC as a start-up path; Newton could not settle the nA nodes.
+- Fix: a detector (MDET on X) that enables a 3 uA source into C_INT only while X is near VDD, and a
+  down detector (MXD) for an overshoot; plus rshunt = 1e12 in [spice] options for the nA nodes.
+
+## F4 A plain cascode of thick-oxide PMOS left r_out at VS2 ~20 kOhm
+- Symptom: |Z_T| +14 % at 1 MHz and cf_low_mhz 2.17 (limit 2) at tt.
+- Cause: the extra current G*V(VS2), with V(VS2) = i/(jwC2), adds in quadrature to i*(1 + C1/C2);
+  M5 (L = 1 um) sat at 0.08 V past Vdsat with r_o ~4 kOhm. These devices reach a useful r_o only
+  0.1-0.2 V past their Vdsat.
+- Fix (after a regulated cascode whose booster set M5's Vds to its own Vsg, too much headroom at
+  -40 C and too little at 125 C): M5 at L = 2 um, M5C at L = 1 um, margins ~0.1-0.15 V; cf_low
+  0.55-1.0 MHz.
+
+## F5 Supply rejection 28.5 dB at tt (limit 30)
+- Symptom: psrr_1mhz_db 28.5.
+- Cause: (a) the NMOS mirrors feeding the PMOS diodes let VDD set their current (channel-length
+  modulation), which the 1:23 mirror put into I_SS and R2; (b) RL and C_X to VDD injected supply into
+  X; (c) the PMOS gate filters' rppd had their parasitic to VSS, so VBP lagged VDD by 0.3 %, which
+  gm5 turned into ~17 uA/V; (d) M5C's gate-drain overlap pulled VBPC towards the quiet VS2.
+- Fix: cascoded mirrors (MN1C-MN3C); RL and C_X to VSS; PMOS filter resistors over an n-well on VDD;
+  CF5 = 20 pF. psrr_1mhz_db 32.4-36.0 over the corners.
+
+## F6 Bandwidth 146 MHz at slow_hot (limit 150), phase margin 57 deg
+- Cause: f_c ~100 MHz at slow_hot (gm1 falls at 125 C) with C_X = 4.6 pF.
+- Fix: a 110 Ohm resistor in series with C_X (lead zero near 450 MHz), C_X 3.2 pF; M2 800 um (its
+  drain capacitance on OUT1 cost more bandwidth than its gm2 returned); R_z 50 Ohm. Now bw_mhz
+  >= 165 and pm_deg >= 66 at every corner.
+
+## F7 Servo offset of 0.3 V over mismatch
+- Symptom: 3 of 16 mismatch samples out of the trim window (R_mid 8.3 kOhm): VS2 0.34 V above VREF,
+  M5C in triode.
+- Cause: the degenerated pair had a tail for each side with the resistor between them; the tails'
+  ~10 % mismatch flowed through 1.9 MOhm.
+- Fix: one tail under two 0.5 MOhm resistors, long output mirrors; transimpedance_mc 4.94-5.11 kOhm.
+
+## F8 Linearity over mismatch, 2.5 % at slow_cold (limit 2)
+- Cause: headroom for M2 at the 80 uA peak (VS2 falls ~0.3 V while OUT1 rises ~0.5 V): OUT1's DC
+  I_SS*R2 with 1.3 mA, and 0.15 V of margin on M5.
+- Fix: I_SS 1.15 mA (the follower and its sink rebiased for the lower OUT1), M5's margin 0.08 V.
+  linearity_mc 0.46-1.15 %.
+
+## F9 Pulse bench walked VS2 down
+- Symptom: 30 % linearity error at slow_cold.
+- Cause: pulses 2 us apart; VS2 recovers with A0*C2*Rbias1 ~ 3-6 us, so each pulse started lower.
+- Fix: each pulse is its own transient from rest (and a 0.1 ns step: at 1 ns the peaks moved 0.7 %).
+
+## F10 Loop bench: the loop gain read -5 dB
+- Cause: Tian's formula with the other sign convention of the probe current.
+- Fix: Middlebrook's double injection, checked against a loop with a known gain (exact to 4 digits).
+
+## F11 pulse_response at slow_cold above 6.25 kOhm (open, pending)
+- Symptom: the untrimmed 80 uA peak over 80 uA is 6.3 kOhm at slow_cold.
+- Cause: the closed loop peaks near 130 MHz (hf_peak_db ~1.2), so a 5 ns pulse peaks ~13 % above
+  |Z_T(10 MHz)|; the ss/ff spread of Z_T (1.26, mostly R2's +-10 %) leaves no room to lower the
+  mid-code gain without pushing fast_cold out of the trim window.
+- Attempts: (1) R2 lowered 1.08 -> 1.01 kOhm: 6.47 -> 6.32 kOhm; (2) R_z 30 -> 75 Ohm: 6.32 kOhm but
+  bandwidth 146 MHz at slow_hot; (3) M2 800 um with R_z 50 Ohm, R2 1.0 kOhm: see README.
+- Next: a faster non-dominant pole (the OUT1 node, VS2) so that the peaking can be damped without
+  losing the 150 MHz at slow_hot.
+
+## F12 Echo 100 ns after a full-scale pulse (second review, case 1; open)
+- Symptom: echo80_err_pct 12.8 at slow_cold: the second 80 uA peak is compressed.
+- Cause: VS2 is still 0.35 V low after 100 ns (it recovers with A0*C2*Rbias1 ~ 5 us at slow_cold),
+  and M2 leaves saturation (VS2 - OUT1 = 0.08 V). Recovery in 100 ns would need the CF band to start
+  near 1.6 MHz, against the cf_band row; 0.35 V more headroom at 3.0 V is not in this architecture.
+- State: the ports limit the charge: two 40 uA echoes 100 ns apart hold 0.8 % (echo_pair_40ua).
+
+## F13 Slow_hot compresses the 80 uA pulse
+- Symptom: lin_err_pct ~8 % at slow_hot (no row there; pulse_response holds).
+- Cause: at 125 C the saturation voltages of M5 and M5C grow by ~0.17 V and VS2 sits lower; M1C
+  and M2 run short of headroom at the peak.
+- State: open; the linearity rows are specified at slow_cold only.
