@@ -68,7 +68,7 @@ pin (~1.6 V). `TRIM3..0`: binary C1 code, static, 1 = VDD adds the units (code 8
 3.0-3.6 V, `VSS` 0 V. Echoes: after a pulse, VS2 recovers in ~5 us (slow, -40 C); two echoes of up
 to 0.2 pC each (40 uA, 5 ns) 100 ns apart stay within 2 % of each other (echo_pair_40ua); two
 full-scale echoes (0.4 pC each) need more than ~5 us between them (echo_pair_80ua is open).
-Power-up: the servo settles in ~50-260 us (power bench, settle_us).
+Power-up: the servo settles in ~150 us at tt (power bench, settle_us).
 
 ## Use
 

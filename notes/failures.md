@@ -10,7 +10,7 @@ or plain ngspice runs of the blocks at the time; the current figures are in READ
   opposite phase and cancel at w0 = sqrt(gm_s/(C*C2*Rbias1)); there the loop gain is zero and |Z_T|
   is the open-loop gain.
 - Fix: gm_s/C_INT ~ 200 /s (a degenerated pair, 1:290 output mirrors, C_INT = 30 pF): servo unity
-  gain 2.5-6.6 kHz, w0 ~ 10 kHz, phase margin >= 78 deg (loop bench).
+  gain 1.9-4.0 kHz, phase margin 81-85 deg (loop bench, every corner).
 
 ## F2 The DC input current had no path
 - Symptom: |Z_T| of 75 kOhm at 100 Hz with the servo closed.
@@ -41,13 +41,13 @@ or plain ngspice runs of the blocks at the time; the current figures are in READ
   X; (c) the PMOS gate filters' rppd had their parasitic to VSS, so VBP lagged VDD by 0.3 %, which
   gm5 turned into ~17 uA/V; (d) M5C's gate-drain overlap pulled VBPC towards the quiet VS2.
 - Fix: cascoded mirrors (MN1C-MN3C); RL and C_X to VSS; PMOS filter resistors over an n-well on VDD;
-  CF5 = 20 pF. psrr_1mhz_db 32.4-36.0 over the corners.
+  CF5 = 20 pF. psrr_1mhz_db 32.9-36.1 over the corners.
 
 ## F6 Bandwidth 146 MHz at slow_hot (limit 150), phase margin 57 deg
 - Cause: f_c ~100 MHz at slow_hot (gm1 falls at 125 C) with C_X = 4.6 pF.
 - Fix: a 110 Ohm resistor in series with C_X (lead zero near 450 MHz), C_X 3.2 pF; M2 800 um (its
   drain capacitance on OUT1 cost more bandwidth than its gm2 returned); R_z 50 Ohm. Now bw_mhz
-  >= 165 and pm_deg >= 66 at every corner.
+  >= 166 and pm_deg >= 67 at every corner.
 
 ## F7 Servo offset of 0.3 V over mismatch
 - Symptom: 3 of 16 mismatch samples out of the trim window (R_mid 8.3 kOhm): VS2 0.34 V above VREF,
@@ -59,8 +59,8 @@ or plain ngspice runs of the blocks at the time; the current figures are in READ
 ## F8 Linearity over mismatch, 2.5 % at slow_cold (limit 2)
 - Cause: headroom for M2 at the 80 uA peak (VS2 falls ~0.3 V while OUT1 rises ~0.5 V): OUT1's DC
   I_SS*R2 with 1.3 mA, and 0.15 V of margin on M5.
-- Fix: I_SS 1.15 mA (the follower and its sink rebiased for the lower OUT1), M5's margin 0.08 V.
-  linearity_mc 0.46-1.15 %.
+- Fix: I_SS 1.15 mA (the follower and its sink rebiased for the lower OUT1), M5's margin ~0.1 V.
+  linearity_mc at most 1.40 %.
 
 ## F9 Pulse bench walked VS2 down
 - Symptom: 30 % linearity error at slow_cold.
@@ -71,15 +71,16 @@ or plain ngspice runs of the blocks at the time; the current figures are in READ
 - Cause: Tian's formula with the other sign convention of the probe current.
 - Fix: Middlebrook's double injection, checked against a loop with a known gain (exact to 4 digits).
 
-## F11 pulse_response at slow_cold above 6.25 kOhm (open, pending)
-- Symptom: the untrimmed 80 uA peak over 80 uA is 6.3 kOhm at slow_cold.
+## F11 pulse_response at slow_cold above 6.25 kOhm
+- Symptom: the untrimmed 80 uA peak over 80 uA was 6.3-6.5 kOhm at slow_cold.
 - Cause: the closed loop peaks near 130 MHz (hf_peak_db ~1.2), so a 5 ns pulse peaks ~13 % above
   |Z_T(10 MHz)|; the ss/ff spread of Z_T (1.26, mostly R2's +-10 %) leaves no room to lower the
   mid-code gain without pushing fast_cold out of the trim window.
 - Attempts: (1) R2 lowered 1.08 -> 1.01 kOhm: 6.47 -> 6.32 kOhm; (2) R_z 30 -> 75 Ohm: 6.32 kOhm but
-  bandwidth 146 MHz at slow_hot; (3) M2 800 um with R_z 50 Ohm, R2 1.0 kOhm: see README.
-- Next: a faster non-dominant pole (the OUT1 node, VS2) so that the peaking can be damped without
-  losing the 150 MHz at slow_hot.
+  bandwidth 146 MHz at slow_hot; (3) M2 800 um with R_z 50 Ohm, each pulse from rest with a 0.1 ns
+  step, R2 1.0 kOhm: 6.21 kOhm, met with 0.6 % to spare (README).
+- Next: a faster non-dominant pole (the OUT1 node, VS2) so that the peaking (hf_peak_db 1.1-1.3)
+  can be damped without losing the 150 MHz at slow_hot; the extraction will move this figure.
 
 ## F12 Echo 100 ns after a full-scale pulse (second review, case 1; open)
 - Symptom: echo80_err_pct 12.8 at slow_cold: the second 80 uA peak is compressed.
