@@ -31,7 +31,7 @@ def deck() -> str:
     L += [f"XC1F_{i} C1T VSS cap_cmim {CU}" for i in range(N_C1_FIXED)]
     L += ["* C1 switched: group b has 2^b units on node S<b>; its NMOS switch is 2.5 um wide per unit so",
           "* that R_on*C is the same for every group (~60 ps at 3.3 V, far above the loop's 200 MHz), and",
-          "* its drain junction, the off-state residue alpha, stays ~2 % of the group."]
+          "* its drain junction, the off-state residue alpha, stays ~1 % of the group."]
     for b in range(BITS):
         n = 2 ** b
         L += [f"XC1S{b}_{i} C1T S{b} cap_cmim {CU}" for i in range(n)]

@@ -14,11 +14,11 @@
 * VS2 reach the integrator averaged.
 XRS   VS2  VS2F VSS rppd w=0.5u l=481u b=0
 XCS   VS2F VDD  cap_cmim w=36.5u l=36.5u
-* MF: replica of M5C's threshold (both with bulk on source); 40 um at ~1.3 uA is weak inversion.
+* MF: replica of M5C's threshold (both with bulk on source); 40 um at ~1.5 uA is weak inversion.
 XMF   VSS  VBPC VREF VREF sg13_hv_pmos w=40u l=0.6u ng=4
-* MFI: ~1.3 uA into VREF (1:38 of the 50 uA PMOS diode, 46 um / 2 um).
+* MFI: ~1.5 uA into VREF (0.6 um / 1 um against the 52 um / 2 um PMOS diode).
 XMFI  VREF VBP  VDD  VDD  sg13_hv_pmos w=0.6u l=1u ng=1
-* MA/MB: input pair on one ~1 uA tail (MT, 1:50 of the 20 um NMOS diode), each source through
+* MA/MB: input pair on one ~1.3 uA tail (MT, ~1:40 of the 20 um NMOS diode), each source through
 * 0.5 MOhm (RDA, RDB) to the tail: gm = 1/(RDA + RDB + 2/gm_m) ~ 0.9 uS, linear while
 * |VS2F - VREF| < 0.5 uA * 1 MOhm ~ 0.5 V. One tail, so that its mismatch is common mode: two
 * tails with a resistor between them turned their ~10 % mismatch into ~0.3 V of servo offset.

@@ -74,8 +74,8 @@ or plain ngspice runs of the blocks at the time; the current figures are in READ
 ## F11 pulse_response at slow_cold above 6.25 kOhm
 - Symptom: the untrimmed 80 uA peak over 80 uA was 6.3-6.5 kOhm at slow_cold.
 - Cause: the closed loop peaks near 130 MHz (hf_peak_db ~1.2), so a 5 ns pulse peaks ~13 % above
-  |Z_T(10 MHz)|; the ss/ff spread of Z_T (1.26, mostly R2's +-10 %) leaves no room to lower the
-  mid-code gain without pushing fast_cold out of the trim window.
+  |Z_T(10 MHz)|; the ss/ff spread of Z_T (1.26, mostly R2's +-10 %) leaves little room to lower the
+  mid-code gain before fast_cold leaves the trim window.
 - Attempts: (1) R2 lowered 1.08 -> 1.01 kOhm: 6.47 -> 6.32 kOhm; (2) R_z 30 -> 75 Ohm: 6.32 kOhm but
   bandwidth 146 MHz at slow_hot; (3) M2 800 um with R_z 50 Ohm, each pulse from rest with a 0.1 ns
   step, R2 1.0 kOhm: 6.21 kOhm, met with 0.6 % to spare (README).
