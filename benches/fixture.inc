@@ -1,16 +1,4 @@
-* jortia bench fixture, as the specification's "How each row is measured" defines it:
-* photodiode model = ideal current source into a node with 0.5 pF to VSS and 25 Ohm to IN
-* (current flows into IN); OUT carries the 1 pF ADC sampling load; IREF is 50 uA from an ideal
-* source; trim code 8 (TRIM3 = VDD) unless the deck alters VT0..VT3. Included by every deck,
-* after the top cell (.include ../circuits/jortia.sp).
-VDD  vdd 0 {vdd}
-IREF vdd iref 50u
-IPD  0 pd dc 0 ac 1
-CPD  pd 0 0.5p
-RPD  pd in 25
-CL   out 0 1p
-VT0  t0 0 0
-VT1  t1 0 0
-VT2  t2 0 0
-VT3  t3 0 {vdd}
+* jortia bench fixture: the sources and loads (sources.inc) around the top cell, which the deck
+* includes before this file (.include ../circuits/jortia.sp).
+.include sources.inc
 XDUT in out iref t0 t1 t2 t3 vdd 0 jortia

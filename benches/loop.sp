@@ -1,22 +1,13 @@
 * jortia loop: phase margin of the feedback loop (IN -> M1 -> X -> M2 -> VS2 -> C2 -> IN) broken at
-* the input of the second stage (X -> gate of M2), and of the DC servo loop broken at VB1. The blocks are wired here as in circuits/jortia.sp, with
-* the two probes inserted. Middlebrook's double injection: run 1 drives the series source (T_v =
+* the input of the second stage (X -> gate of M2), and of the DC servo loop broken at VB1. The
+* blocks are wired here as in circuits/jortia.sp, with the two probes inserted. Middlebrook's double injection: run 1 drives the series source (T_v =
 * -v(driver side)/v(load side)), run 2 the shunt source (T_i = -i_series/(i_series + 1)), and
 * T = (T_v*T_i - 1)/(T_v + T_i + 2) keeps the loading and reverse transmission of both sides.
 * Prints pm_deg (the lowest of codes 0, 8 and 15), pm_c0_deg, pm_c8_deg,
 * pm_c15_deg, fc_mhz (code 8 crossover), t10_db (loop gain at 10 MHz, code 8), a0 (|v(X)/v(IN)|
 * at 100 kHz with the loop broken, code 8: the input stage's low-frequency gain, R7), pm_servo_deg
 * and fs_khz (the servo loop's crossover).
-VDD  vdd 0 {vdd}
-IREF vdd iref 50u
-IPD  0 pd dc 0
-CPD  pd 0 0.5p
-RPD  pd in 25
-CL   out 0 1p
-VT0  t0 0 0
-VT1  t1 0 0
-VT2  t2 0 0
-VT3  t3 0 {vdd}
+.include sources.inc
 Xbias  iref vbn vbnc vbnc1 vbp vbpc vbpx vdd 0 tia_bias
 Xservo vs2 vb1s x vbn vbp vbpc vdd 0 tia_servo
 Xin    in x vb1 vbnc1 vbpx vdd 0 tia_input
@@ -30,6 +21,7 @@ IPM  0  xg dc 0 ac 0
 VPS  vb1s vb1 dc 0 ac 0
 IPS  0  vb1 dc 0 ac 0
 .control
+alter @ipd[acmag] = 0
 foreach c 0 15 8
   let cc = $c
   alter @vt0[dc] = (floor(cc/1) - 2*floor(cc/2))*@vdd[dc]
