@@ -3,8 +3,12 @@
 from the last signoff run's build/signoff/jortia/spec/values.csv: for each row of the
 configuration, the figure at tt (27 C, 3.3 V where a row sweeps supply and temperature) and at the
 point with the least margin to its limit, naming the run (`signoff run signoff/jortia.toml`) and
-the commit it was made on. Run: python3 docs/results.py COMMIT (make results)."""
+the commit it was made on. A row that the run does not take at tt (noise at slow_hot, linearity at
+slow_cold, the mismatch rows) gets its tt figure from `signoff sim signoff/jortia.toml BENCH
+--corner tt --samples 0` (no mismatch), marked so. Run: python3 docs/results.py COMMIT (make results)."""
 import csv
+import re
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -38,11 +42,34 @@ def limit(lo, hi):
     return f">= {lo:g}" if lo is not None else f"<= {hi:g}"
 
 
+def sim_tt(bench, figure):
+    """The figure that `signoff sim ... BENCH --corner tt --samples 0` prints at 27 C, 3.3 V."""
+    out = subprocess.run(["signoff", "sim", "signoff/jortia.toml", bench, "--corner", "tt", "--samples", "0"],
+                         cwd=ROOT, capture_output=True, text=True).stdout
+    for line in out.splitlines():
+        if line.startswith(f"{bench} tt") and ("temp=" not in line or "temp=27 vdd=3.3" in line):
+            m = re.search(rf"\b{figure}=([-0-9.eE+]+)", line)
+            if m:
+                return float(m[1])
+    raise RuntimeError(f"signoff sim {bench} at tt printed no {figure}")
+
+
+def figures():
+    """Row name -> bench.figure of every row."""
+    out = {}
+    for f in ("signoff/jortia.limits.toml", "signoff/jortia.toml"):
+        for r in tomllib.loads((ROOT / f).read_text()).get("spec", []):
+            out[r["name"]] = r["figure"]
+    return out
+
+
 def table(commit):
     values = {}
     for r in csv.DictReader(VALUES.open()):
         values.setdefault(r["row"], []).append((r["where"], float(r["value"]) if r["value"] else None))
-    lines = [f"Figures of `signoff run signoff/jortia.toml` at commit {commit}, schematic (no layout yet).",
+    figs = figures()
+    lines = [f"Figures of `signoff run signoff/jortia.toml` at commit {commit}, schematic (no layout yet);",
+             "tt figures marked * are from `signoff sim ... --corner tt --samples 0` on the same commit.",
              "", "| row | limit | unit | tt | worst | worst at | status |", "|---|---|---|---|---|---|---|"]
     for name, about, lo, hi, unit, stretch in rows():
         got = [(w, v) for w, v in values.get(name, []) if v is not None]
@@ -50,7 +77,11 @@ def table(commit):
             lines.append(f"| {name} | {limit(lo, hi)} | {unit} | - | - | - | not measured |")
             continue
         tt = [v for w, v in got if w in ("tt", "tt temp=27 vdd=3.3")]
-        tt_s = f"{tt[0]:.4g}" if tt else "-"
+        if tt:
+            tt_s = f"{tt[0]:.4g}"
+        else:
+            bench, fig = figs[name].split(".")
+            tt_s = f"{sim_tt(bench, fig):.4g} *"
         where, worst = min(got, key=lambda wv: margin(wv[1], lo, hi))
         ok = margin(worst, lo, hi) >= 0
         status = ("met" if ok else "missed") + (" (stretch)" if stretch else "")
