@@ -10,11 +10,13 @@ import ctypes.util
 import re
 import sys
 
-# As signoff counts errors, plus an operating point that did not converge: ngspice then goes on
-# from a failed one ('source stepping failed') or a transient one ('Transient op').
-_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|"
-                    r"interrupted due to error|Timestep too small|no such command|"
-                    r"source stepping failed|Transient op")
+# An operating point that did not converge: ngspice then goes on from a failed one ('source
+# stepping failed', its last resort; a failed gmin stepping before it is only a warning) or from
+# a transient one ('Transient op').
+NOT_CONVERGED = re.compile(r"source stepping failed|Transient op|Timestep too small")
+# As signoff counts errors, plus NOT_CONVERGED. One definition for every ngspice run of the project.
+ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|"
+                   r"interrupted due to error|no such command|" + NOT_CONVERGED.pattern, re.M)
 
 
 _FIGURE = re.compile(r"^\s*[\w.]+\s*=")
@@ -59,7 +61,7 @@ class Ngspice:
         if _FIGURE.match(line):
             line = "# " + line
         self.log.write(line + "\n")
-        if _ERROR.search(line):
+        if ERROR.search(line):
             self.errors.append(line.strip())
         return 0
 

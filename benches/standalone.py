@@ -5,6 +5,8 @@ import re
 import subprocess
 from pathlib import Path
 
+from benches.ngshared import ERROR
+
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 CELLS = ["tia_bias", "tia_servo", "tia_input", "tia_gain2", "tia_cfb", "tia_follower", "jortia"]
@@ -28,7 +30,7 @@ def run(deck: str, folder: Path) -> str:
     out = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
                          env=dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2"))
     log = out.stdout + out.stderr
-    if out.returncode or re.search(r"^\s*(Error|ERROR)|stepping failed|Transient op", log, re.M):
+    if out.returncode or ERROR.search(log):
         raise RuntimeError("ngspice failed:\n" + log[-3000:])
     return log
 

@@ -4,12 +4,16 @@ point that did not converge lets ngspice go on from a failed or a transient one,
 must run at 27 C. A missing run or log fails; nothing here is skipped."""
 import json
 import re
+import sys
 from pathlib import Path
 
 import pytest
 
-RUN = Path(__file__).resolve().parents[2] / "build" / "signoff" / "jortia"
-BAD_OP = re.compile(r"source stepping failed|Transient op|Timestep too small")
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+from benches.ngshared import NOT_CONVERGED as BAD_OP  # noqa: E402
+
+RUN = ROOT / "build" / "signoff" / "jortia"
 
 
 def logs():
