@@ -10,10 +10,11 @@
 * is degenerated to stay linear over +-0.5 V, and two detectors on X move VC fast when the loop is
 * far out (start-up, steps of DC input current).
 .subckt tia_servo VS2 VB1 X VBN VBP VBPC VDD VSS
-* Sense low-pass: 250 kOhm with 2 pF to VDD (VS2's reference rail), corner 0.32 MHz: pulses on
-* VS2 reach the integrator averaged.
+* Sense low-pass: 250 kOhm with 0.4 pF to VDD (VS2's reference rail), corner 1.6 MHz, well above
+* the loop's crossover, 30x down on VS2's signal at 50 MHz; 250 kOhm loads VS2 lightly (a load
+* there adds a quadrature current to Z_T below the CF band, like r_out of M5C).
 XRS   VS2  VS2F VSS rppd w=0.5u l=481u b=0
-XCS   VS2F VDD  cap_cmim w=36.5u l=36.5u
+XCS   VS2F VDD  cap_cmim w=16.3u l=16.3u
 * MF: replica of M5C's threshold (both with bulk on source); 40 um at ~1.5 uA is weak inversion.
 XMF   VSS  VBPC VREF VREF sg13_hv_pmos w=40u l=0.6u ng=4
 * MFI: ~1.5 uA into VREF (0.6 um / 1 um against the 52 um / 2 um PMOS diode).
@@ -34,13 +35,16 @@ XMT   ST   VBN  VSS  VSS  sg13_hv_nmos w=0.8u l=0.9u ng=1
 * long and large (58 um2 and more) because their mismatch, referred to VS2, is scaled by the pair's
 * wide linear range: ~2.5 % of current mismatch is ~15 mV of servo offset.
 XPA   NA   NA   VDD  VDD  sg13_hv_pmos w=20u l=4u ng=1
-XPAO  VC   NA   VDD  VDD  sg13_hv_pmos w=1u l=58u ng=1
+XPAO  VC   NA   VDD  VDD  sg13_hv_pmos w=5.6u l=4u ng=1
 XPB   NB   NB   VDD  VDD  sg13_hv_pmos w=20u l=4u ng=1
-XPBO  ND   NB   VDD  VDD  sg13_hv_pmos w=1u l=58u ng=1
+XPBO  ND   NB   VDD  VDD  sg13_hv_pmos w=5.6u l=4u ng=1
 XNDI  ND   ND   VSS  VSS  sg13_hv_nmos w=4u l=16u ng=1
 XNDO  VC   ND   VSS  VSS  sg13_hv_nmos w=4u l=16u ng=1
-* C_INT: 30 pF integrating capacitor on VC.
-XCINT VC   VSS  cap_cmim w=141u l=141u
+* RP + C_INT: the PI network on VC. RP = 100 kOhm gives the proportional gain gm_s*RP ~ 0.025
+* (VS2 -> VB1), i.e. ~1.3 uS from VS2 to IN: its crossing with the C2 path, gm_s*RP/(Rbias1*C2),
+* sits near 0.2 MHz, under the CF band. C_INT = 30 pF puts the zero 1/(RP*C_INT) near 50 kHz.
+XRP   VC   NI   VSS  rppd w=0.5u l=192u b=0
+XCINT NI   VSS  cap_cmim w=141u l=141u
 * MBF + MBFI: NMOS follower from VC onto VB1 with a 20 uA sink (1:2.5 of the 50 uA diode). The
 * DC input current (dark current, ambient light, +-5 uA) leaves IN through Rbias1 into VB1 and
 * must go somewhere: the follower takes it at ~1/gm ~ 3 kOhm, so that the integrator (whose
@@ -57,13 +61,5 @@ XCVB1 VB1  VSS  cap_cmim w=81.6u l=81.6u
 XMDET S    X    VDD  VDD  sg13_hv_pmos w=1u l=1u ng=1
 XMDS  S    VBN  VSS  VSS  sg13_hv_nmos w=1u l=2u ng=1
 XMLIM NL   VBP  VDD  VDD  sg13_hv_pmos w=1.5u l=1u ng=1
-XMSU  VC   S    NL   VDD  sg13_hv_pmos w=1u l=0.5u ng=1
-* Down detector. When VC overshoots (start-up) or a step of DC input current drives IN up, X
-* falls to its floor (~0.3 V): MXD (gate on X) is then off, MXP pulls D high and MFD draws MFL's
-* ~0.2 uA from C_INT (~7 mV/us) until X is back above an NMOS threshold. In operation X stays
-* above ~1.0 V (its lowest, in an 80 uA pulse at slow_cold), so MFD stays off (its gate near VSS).
-XMXD  D    X    VSS  VSS  sg13_hv_nmos w=1u l=1u ng=1
-XMXP  D    VBP  VDD  VDD  sg13_hv_pmos w=0.4u l=2u ng=1
-XMFD  VC   D    NFD  VSS  sg13_hv_nmos w=1u l=1u ng=1
-XMFL  NFD  VBN  VSS  VSS  sg13_hv_nmos w=0.4u l=2u ng=1
+XMSU  NI   S    NL   VDD  sg13_hv_pmos w=1u l=0.5u ng=1
 .ends tia_servo
