@@ -1,11 +1,11 @@
-# jortia: make sim (the whole TIA at typical, plots in docs/), make test (what CI runs), make clean.
+# jortia: make sim (the whole TIA at typical, plots in doc/), make test (what CI runs), make clean.
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
 .PHONY: sim test constants results clean
 
 # The whole TIA at typical (tt, 27 C, 3.3 V) as transistors: a gain sweep through 10 MHz at codes
-# 0, 8 and 15, and 5 ns pulses up to 80 uA; writes docs/gain.png and docs/pulse.png.
+# 0, 8 and 15, and 5 ns pulses up to 80 uA; writes doc/gain.png and doc/pulse.png.
 sim:
 	$(PYTHON) benches/plots.py
 
@@ -24,4 +24,4 @@ clean:
 
 # Rewrites README.md's results table from the last signoff run (build/signoff/jortia).
 results:
-	$(PYTHON) docs/results.py $$(git rev-parse --short HEAD)
+	$(PYTHON) doc/results.py $$(git rev-parse --short HEAD)

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """make sim: the whole TIA at typical (tt, 27 C, 3.3 V), as transistors, outside signoff.
 
-Writes docs/gain.png (|Z_T| through 10 MHz at codes 0, 8 and 15 with the 0.5 pF photodiode model)
-and docs/pulse.png (v(OUT) for 5 ns pulses of 20, 40, 60 and 80 uA, untrimmed, code 8), and prints
+Writes doc/gain.png (|Z_T| through 10 MHz at codes 0, 8 and 15 with the 0.5 pF photodiode model)
+and doc/pulse.png (v(OUT) for 5 ns pulses of 20, 40, 60 and 80 uA, untrimmed, code 8), and prints
 |Z_T| at 10 MHz and the 80 uA peak. Generated plots, committed with this generator."""
 import sys
 import tempfile

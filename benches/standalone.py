@@ -1,5 +1,5 @@
 """ngspice outside signoff, with the kit's models at one corner: for the generators that write
-committed files (trim/constants.py, the plots in docs/). signoff's benches do not use this."""
+committed files (trim/constants.py, the plots in doc/). signoff's benches do not use this."""
 import os
 import re
 import subprocess
@@ -9,7 +9,7 @@ from benches.ngshared import ERROR
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-CELLS = ["tia_bias", "tia_servo", "tia_input", "tia_gain2", "tia_cfb", "tia_follower", "jortia"]
+CELLS = ["tia_bias", "tia_servo", "tia_input", "tia_gain2", "tia_cfb", "tia_follower", "tia_clamp", "jortia"]
 
 
 def header(temp=27, vdd=3.3, process="tt", res="typ", cap="typ"):

@@ -94,3 +94,21 @@ or plain ngspice runs of the blocks at the time; the current figures are in READ
 - Cause: at 125 C the saturation voltages of M5 and M5C grow by ~0.17 V and VS2 sits lower; M1C
   and M2 run short of headroom at the peak.
 - State: open; the linearity rows are specified at slow_cold only.
+
+## F14 The servo held VS2 only at rest (review R11, R12, R14)
+- Symptom: after a 1 uA ambient step the 40 uA probe's gain was +33 % 20 us after the edge (tt),
+  +172 % 20 us after the step off; 10 us after an 800 uA, 5 ns return, +169 %; start-up 150 us (tt).
+- Cause: the only DC path was the integrator (+-3 nA into 30 pF, 0.1 mV/us on VB1), while 1 uA of
+  ambient current needs VB1 20 mV lower (Rbias1); VS2 sat on a rail until it got there. The down
+  detector then acted on one strong return (X at its floor for ~3 us) and wound C_INT down.
+- Attempt 1 (kept): a PI servo. RP = 100 kOhm in series with C_INT gives a proportional term
+  (VS2 -> VB1 ~0.025 V/V, ~1.3 uS at IN) whose crossing with the C2 path sits near 0.2 MHz, and
+  1:3.6 output mirrors (not 1:290) make the integral ~40x faster; the down detector is gone, the
+  start-up detector now feeds C_INT below RP. With the sense low-pass at 50 kOhm / 2 pF the load on
+  VS2 lifted |Z_T| below the CF band: cf_low_mhz 2.8 (limit 2), as r_out of M5C did in F4. The sense
+  low-pass is now 250 kOhm / 0.4 pF (1.6 MHz): cf_low_mhz 0.9-1.7 over the corners.
+- A slower integral (1:10.8 mirrors, servo crossover 65 kHz) kept cf_low lower but the return wound
+  C_INT for ~3 us and VS2 stood 0.13 V high 10 us later: ovl_err_pct 4.8 (tt), 10.1 (slow_cold).
+- State (schematic, lead's plain ngspice runs of the ambient and overload decks and `signoff sim`
+  of ac, loop, power at each corner): amb_err_pct <= 0.13, ovl_err_pct <= 0.29, pm_servo_deg 68.6-75,
+  settle_us 23-40 at every corner.
