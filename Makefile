@@ -1,27 +1,45 @@
-# jortia: make sim (the whole TIA at typical, plots in doc/), make test (what CI runs), make clean.
-PYTHON ?= python3
-CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
+# jortia: make sim (the whole TIA at typical, plots in doc/), make test (what CI runs), make layout,
+# make clean. Python packages go into a virtual environment under build/ (make venv).
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+PYTHON_EXE ?= /opt/eda/bin/python3
+DRAWN := tia_input tia_gain2 tia_cfb
+CONFIGS := signoff/jortia.toml $(DRAWN:%=signoff/%.toml)
+# signoff runs the command benches with the python3 on PATH: the environment's.
+SIGNOFF := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff
 
-.PHONY: sim test constants results clean
+.PHONY: venv sim layout test constants results clean
+
+# The packages the project imports: numpy, scipy, matplotlib, pytest.
+venv: $(VENV)/.installed
+$(VENV)/.installed:
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
+	touch $@
 
 # The whole TIA at typical (tt, 27 C, 3.3 V) as transistors: a gain sweep through 10 MHz at codes
 # 0, 8 and 15, and 5 ns pulses up to 80 uA; writes doc/gain.png and doc/pulse.png.
-sim:
+sim: venv
 	$(PYTHON) benches/plots.py
 
+# The drawn core: build/gds/CELL.gds for each drawn block, one klayout.db run a cell.
+layout:
+	for c in $(DRAWN); do $(PYTHON_EXE) layout/draw.py $$c || exit 1; done
+
 # Unit tests, then signoff on every configuration, then the checks on signoff's simulation logs.
-test:
+test: venv layout
 	$(PYTHON) -m pytest -q tests --ignore=tests/after_signoff
-	for c in $(CONFIGS); do signoff run $$c || exit 1; done
+	for c in $(CONFIGS); do $(SIGNOFF) run $$c || exit 1; done
 	$(PYTHON) -m pytest -q tests/after_signoff
 
-# Regenerates trim/constants.py (k and alpha of the trim model) from the netlist.
-constants:
+# Regenerates trim/constants.py (k and alpha of the trim model) from the extracted array.
+constants: venv layout
+	$(SIGNOFF) extract signoff/tia_cfb.toml tia_cfb
 	$(PYTHON) trim/characterise.py
+
+# Rewrites README.md's results table from the last signoff run (build/signoff/jortia).
+results: venv
+	$(PYTHON) doc/results.py $$(git rev-parse --short HEAD)
 
 clean:
 	rm -rf build .pytest_cache tests/__pycache__ tests/after_signoff/__pycache__ trim/__pycache__ benches/__pycache__
-
-# Rewrites README.md's results table from the last signoff run (build/signoff/jortia).
-results:
-	$(PYTHON) doc/results.py $$(git rev-parse --short HEAD)

@@ -3,13 +3,16 @@
 
 One instance a unit so that each unit draws its own mismatch (m= copies share one draw).
 Run: python3 circuits/gen_cfb.py
+layout/draw.py reads the same sizes from here.
 """
 from pathlib import Path
 
-CU = "w=9.08u l=9.08u"  # 125 fF: 1.5 fF/um2 * 82.4 um2 + 40 aF/um * 36.3 um
+CU_W = "9.08u"  # square unit, 125 fF: 1.5 fF/um2 * 82.4 um2 + 40 aF/um * 36.3 um
+CU = f"w={CU_W} l={CU_W}"
 N_C2, N_C1_FIXED, BITS = 8, 24, 4
 W_SW_PER_UNIT = 2.5  # um of switch per unit: equal R_on*C in every group
-RZ_L = "3.5u"
+SW_L = "0.45u"
+RZ_W, RZ_L = "20u", "3.5u"
 
 
 def deck() -> str:
@@ -26,7 +29,7 @@ def deck() -> str:
     L += [f"XC2_{i} IN VS2 cap_cmim {CU}" for i in range(N_C2)]
     L += ["* R_z ~ 50 Ohm ~ 1/(2*gm2): the zero 1/(2*pi*R_z*C1) sits near 0.8 GHz at mid code and buys",
           "* ~3 deg of phase margin and less peaking for a little bandwidth.",
-          f"XRZ VS2 C1T VSS rppd w=20u l={RZ_L} b=0",
+          f"XRZ VS2 C1T VSS rppd w={RZ_W} l={RZ_L} b=0",
           f"* C1 fixed: {N_C1_FIXED} units to VSS."]
     L += [f"XC1F_{i} C1T VSS cap_cmim {CU}" for i in range(N_C1_FIXED)]
     L += ["* C1 switched: group b has 2^b units on node S<b>; its NMOS switch is 2.5 um wide per unit so",
@@ -35,7 +38,7 @@ def deck() -> str:
     for b in range(BITS):
         n = 2 ** b
         L += [f"XC1S{b}_{i} C1T S{b} cap_cmim {CU}" for i in range(n)]
-        L.append(f"XSW{b} S{b} TRIM{b} VSS VSS sg13_hv_nmos w={W_SW_PER_UNIT * n:g}u l=0.45u ng={max(1, n // 2)}")
+        L.append(f"XSW{b} S{b} TRIM{b} VSS VSS sg13_hv_nmos w={W_SW_PER_UNIT * n:g}u l={SW_L} ng={max(1, n // 2)}")
     L.append(".ends tia_cfb")
     return "\n".join(L) + "\n"
 
