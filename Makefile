@@ -8,7 +8,7 @@ CONFIGS := signoff/jortia.toml $(DRAWN:%=signoff/%.toml)
 # signoff runs the command benches with the python3 on PATH: the environment's.
 SIGNOFF := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff
 
-.PHONY: venv sim layout test constants results clean
+.PHONY: venv sim layout extract test constants results clean
 
 # The packages the project imports: numpy, scipy, matplotlib, pytest.
 venv: $(VENV)/.installed
@@ -26,15 +26,18 @@ sim: venv
 layout:
 	for c in $(DRAWN); do $(PYTHON_EXE) layout/draw.py $$c || exit 1; done
 
+# The drawn core extracted (build/extracted/CELL.spice), for the trim constants and their test.
+extract: layout
+	for c in $(DRAWN); do signoff extract signoff/$$c.toml $$c || exit 1; done
+
 # Unit tests, then signoff on every configuration, then the checks on signoff's simulation logs.
-test: venv layout
+test: venv extract
 	$(PYTHON) -m pytest -q tests --ignore=tests/after_signoff
 	for c in $(CONFIGS); do $(SIGNOFF) run $$c || exit 1; done
 	$(PYTHON) -m pytest -q tests/after_signoff
 
-# Regenerates trim/constants.py (k and alpha of the trim model) from the extracted array.
-constants: venv layout
-	$(SIGNOFF) extract signoff/tia_cfb.toml tia_cfb
+# Regenerates trim/constants.py (k and alpha of the trim model) from the extracted core (R6).
+constants: venv extract
 	$(PYTHON) trim/characterise.py
 
 # Rewrites README.md's results table from the last signoff run (build/signoff/jortia).

@@ -2,24 +2,52 @@
 """Groups the .noise contributions that benches/noise.sp wrote (noise_terms.txt, in $SIGNOFF_DIR)
 into the architecture's noise-budget terms, and prints each term's share of the output noise power
 at 50 MHz as n_<term>_pct. The shares of all devices add to 100 %; a device that no term names is
-counted under 'other'. Exits non-zero when the file or its 50 MHz row is missing."""
+counted under 'other'. Exits non-zero when a file or its 50 MHz row is missing."""
 import os
 import sys
 from pathlib import Path
 
-# Budget terms (architecture, "Noise at 50 MHz") by instance path below the top cell.
-TERMS = [
-    ("rbias1", ("xin.xrb1.",)),
-    ("r2", ("xg2.xr2.",)),
-    ("m1_load", ("xin.xm1.", "xin.xm1c.", "xin.xmpx.", "xin.xrsx.", "xin.xrl.")),
-    ("m5", ("xg2.xm5.", "xg2.xm5c.")),
-    ("m2", ("xg2.xm2.",)),
-    ("follower", ("xfol.",)),
-    ("rz_switch", ("xcfb.",)),
-    ("servo", ("xservo.",)),
-    ("bias", ("xbias.",)),
-    ("pd_rs", ("onoise_rpd",)),
-]
+# Budget terms (architecture, "Noise at 50 MHz"). A drawn block is simulated extracted, where
+# devices are renumbered (finger by finger), so a device's term comes from its block and its nets,
+# read from the cells that signoff wrote beside the deck (cells.spice): (block, rule, term).
+BLOCK_TERMS = {"xfol": "follower", "xcfb": "rz_switch", "xservo": "servo", "xbias": "bias",
+               "xclamp": "clamp"}
+
+
+def device_term(block, model, nets):
+    """The budget term of one device card of block `block` (instance name below the top cell)."""
+    if block == "xin":
+        return "rbias1" if model == "rppd" and {"IN", "VB1"} <= set(nets) else "m1_load"
+    if block == "xg2":
+        if model == "rppd":
+            return "r2"
+        return "m2" if nets[1] == "X" else "m5"
+    return BLOCK_TERMS.get(block, "other")
+
+
+def instance_terms(cells):
+    """{'xdut.<block>.<device>': term} from cells.spice, through jortia's instances of each cell."""
+    subckts, name = {}, None
+    for line in cells.read_text().splitlines():
+        w = line.split()
+        if not w:
+            continue
+        if w[0].lower() == ".subckt":
+            name = w[1]
+            subckts[name] = []
+        elif w[0].lower() == ".ends":
+            name = None
+        elif name and w[0][0] in "Xx":
+            nets = [t for t in w[1:] if "=" not in t]
+            subckts[name].append((w[0].lower(), nets[-1], nets[:-1]))
+    blocks = {c: b for b, c in (("xin", "tia_input"), ("xg2", "tia_gain2"), ("xcfb", "tia_cfb"),
+                                ("xfol", "tia_follower"), ("xservo", "tia_servo"), ("xbias", "tia_bias"),
+                                ("xclamp", "tia_clamp"))}
+    out = {}
+    for cell, block in blocks.items():
+        for inst, model, nets in subckts.get(cell, []):
+            out[f"xdut.{block}.{inst}."] = device_term(block, model, nets)
+    return out
 
 
 def device_totals(header, row):
@@ -58,10 +86,14 @@ def main():
     whole = sum(totals.values())
     if whole <= 0:
         sys.exit("noise_terms: no device noise")
-    shares = {t: 0.0 for t, _ in TERMS}
-    shares["other"] = 0.0
+    terms = instance_terms(path.with_name("cells.spice"))
+    shares = {t: 0.0 for t in ("rbias1", "r2", "m1_load", "m5", "m2", "pd_rs", "other",
+                               *BLOCK_TERMS.values())}
     for name, p in totals.items():
-        term = next((t for t, keys in TERMS if any(k in name for k in keys)), "other")
+        key = name.split("_", 1)[1].split(".", 1)[-1] + "."
+        term = next((t for k, t in terms.items() if key.startswith(k)), None)
+        if term is None:
+            term = "pd_rs" if name.startswith("onoise_rpd") else "other"
         shares[term] += p
     for t, p in sorted(shares.items(), key=lambda kv: -kv[1]):
         print(f"n_{t}_pct = {100 * p / whole:.2f}")

@@ -12,13 +12,27 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" 
 CELLS = ["tia_bias", "tia_servo", "tia_input", "tia_gain2", "tia_cfb", "tia_follower", "tia_clamp", "jortia"]
 
 
-def header(temp=27, vdd=3.3, process="tt", res="typ", cap="typ"):
-    """Models of one corner, the options of signoff/jortia.toml, and every block."""
+# The drawn core, as `signoff extract` writes it (build/extracted/CELL.spice; make constants).
+DRAWN = ["tia_input", "tia_gain2", "tia_cfb"]
+
+
+def cell_file(cell, extracted):
+    if extracted and cell in DRAWN:
+        path = ROOT / "build" / "extracted" / f"{cell}.spice"
+        if not path.exists():
+            raise FileNotFoundError(f"{path}: run `signoff extract signoff/{cell}.toml {cell}` first")
+        return path
+    return ROOT / "circuits" / f"{cell}.sp"
+
+
+def header(temp=27, vdd=3.3, process="tt", res="typ", cap="typ", extracted=False):
+    """Models of one corner, the options of signoff/jortia.toml, and every block (the drawn core
+    extracted when `extracted`)."""
     m = KIT / "models"
     return (f".lib {m}/cornerMOShv.lib mos_{process}\n.lib {m}/cornerRES.lib res_{res}\n"
             f".lib {m}/cornerCAP.lib cap_{cap}\n.lib {m}/cornerDIO.lib dio_{process}\n"
             f".option method=gear reltol=1e-4 rshunt=1e12\n.temp {temp}\n.param vdd={vdd}\n"
-            + "".join(f".include {ROOT}/circuits/{c}.sp\n" for c in CELLS))
+            + "".join(f".include {cell_file(c, extracted)}\n" for c in CELLS))
 
 
 def run(deck: str, folder: Path) -> str:

@@ -112,3 +112,13 @@ or plain ngspice runs of the blocks at the time; the current figures are in READ
 - State (schematic, lead's plain ngspice runs of the ambient and overload decks and `signoff sim`
   of ac, loop, power at each corner): amb_err_pct <= 0.13, ovl_err_pct <= 0.29, pm_servo_deg 68.6-75,
   settle_us 23-40 at every corner.
+
+## F15 pulse_response on the extracted core, slow_cold (6.33 kOhm, limit 6.25)
+- Symptom: with the drawn core extracted, the untrimmed 80 uA peak over 80 uA was 6.33 kOhm at
+  slow_cold (schematic 6.21); rt10 rose 1.7 % (the wiring on VS2 counts as C1: k 1.40 -> 2.03),
+  while bandwidth rose to 176 MHz at slow_hot and phase margin to 69 deg (the extracted fingers
+  share their diffusions, less junction capacitance than the schematic's devices).
+- Attempt 1 (kept): the bandwidth bought back as damping. R_z 50 -> 75 Ohm alone: 6.20 kOhm, 166 MHz
+  at slow_hot; C_X 3.2 -> 3.55 pF alone: 6.22 kOhm, 170 MHz; both: 6.10 kOhm, 160 MHz at slow_hot,
+  phase margin 75 deg (`signoff sim ... pulse --corner slow_cold --samples 0`, `ac --corner slow_hot`,
+  extracted, on scratch copies).
