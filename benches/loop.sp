@@ -11,6 +11,7 @@
 Xbias  iref vbn vbnc vbnc1 vbp vbpc vbpx vdd 0 tia_bias
 Xservo vs2 vb1s x vbn vbp vbpc vdd 0 tia_servo
 Xin    in x vb1 vbnc1 vbpx vdd 0 tia_input
+Xclamp in vbn vdd 0 tia_clamp
 Xg2    xg vs2 out1 vbp vbpc vdd 0 tia_gain2
 Xcfb   in vs2 t0 t1 t2 t3 0 tia_cfb
 Xfol   out1 out vbn vbnc vdd 0 tia_follower

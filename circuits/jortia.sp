@@ -5,6 +5,7 @@
 Xbias  IREF VBN VBNC VBNC1 VBP VBPC VBPX VDD VSS tia_bias
 Xservo VS2 VB1 X VBN VBP VBPC VDD VSS tia_servo
 Xin    IN X VB1 VBNC1 VBPX VDD VSS tia_input
+Xclamp IN VBN VDD VSS tia_clamp
 Xg2    X VS2 OUT1 VBP VBPC VDD VSS tia_gain2
 Xcfb   IN VS2 TRIM0 TRIM1 TRIM2 TRIM3 VSS tia_cfb
 Xfol   OUT1 OUT VBN VBNC VDD VSS tia_follower

@@ -122,3 +122,12 @@ or plain ngspice runs of the blocks at the time; the current figures are in READ
   at slow_hot; C_X 3.2 -> 3.55 pF alone: 6.22 kOhm, 170 MHz; both: 6.10 kOhm, 160 MHz at slow_hot,
   phase margin 75 deg (`signoff sim ... pulse --corner slow_cold --samples 0`, `ac --corner slow_hot`,
   extracted, on scratch copies).
+
+## F16 Nothing clamped IN (review R13)
+- Symptom: 80 uA for 1 us took IN to 5.7 V at tt (VDD 3.3 V).
+- Fix: tia_clamp, a PMOS from IN to VSS with its gate on VBN (~50 mV under IN at rest, ~1 V under
+  its threshold): 1 mA holds IN at 2.16-2.32 V over the corners, < 1 nA and ~36 fF at rest; an NMOS
+  with gate and source on VSS for IN below VSS (off at rest). Cost (same decks with and without
+  it): noise +0.01 pA/rtHz at slow_hot, bandwidth -1.2 MHz.
+- A first negative side of 2 um took IN to -1.9 V for -1 mA out of IN; 10 um gives -1.1 V. No
+  gate-on-VSS device holds -0.3 V at 1 mA; a photodiode does not drive that current (no row).
