@@ -8,7 +8,7 @@ CONFIGS := signoff/jortia.toml $(DRAWN:%=signoff/%.toml)
 # signoff runs the command benches with the python3 on PATH: the environment's.
 SIGNOFF := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff
 
-.PHONY: venv sim layout extract test constants results clean
+.PHONY: venv sim layout extract test schematic constants results clean
 
 # The packages the project imports: numpy, scipy, matplotlib, pytest.
 venv: $(VENV)/.installed
@@ -40,7 +40,12 @@ test: venv extract
 constants: venv extract
 	$(PYTHON) trim/characterise.py
 
-# Rewrites README.md's results table from the last signoff run (build/signoff/jortia).
+# The whole signoff run with the core as schematic (not in CI), for the results table's comparison.
+schematic: venv
+	$(SIGNOFF) run signoff/jortia.toml -D drawn= --out build/signoff/jortia-schematic
+
+# Rewrites README.md's results table from the last signoff runs (build/signoff/jortia and
+# build/signoff/jortia-schematic).
 results: venv
 	$(PYTHON) doc/results.py $$(git rev-parse --short HEAD)
 

@@ -1,7 +1,8 @@
 * jortia ambient: a change of ambient light (R11). A 1 uA step of DC input current with 1 us edges,
 * on and then off, and one 40 uA, 5 ns probe pulse (1 ns edges) 20 us after the end of each edge,
-* against the same probe at rest; trim code 8. Three transients from rest: the probe alone; the
-* step on (1-2 us), probe at 22 us; from 1 uA of steady input, the step off (1-2 us), probe at 22 us.
+* against the same probe at rest; trim code 8. Three transients of the same length and steps: the
+* probe alone at 22 us; the step on (1-2 us), probe at 22 us; from 1 uA of steady input, the step
+* off (1-2 us), probe at 22 us.
 * Prints amb_on_err_pct and amb_off_err_pct (|probe peak / rest peak - 1| in %), amb_err_pct (the
 * larger), probe_rest_mv, and vs2_on_mv, vs2_off_mv (VS2 against its rest, just before each probe).
 * Time steps: at most 10 ns, and every 0.1 ns or less in the 40 ns around each probe, where VBRK's
@@ -9,23 +10,21 @@
 .include ../circuits/jortia.sp
 .include fixture.inc
 IAMB   0 pd pwl(0 0 1 0)
-IPULSE 0 pd pwl(0 0 2u 0 2.001u 40u 2.005u 40u 2.006u 0)
-VBRK   brk 0 pulse(0 0 1.99u 0.1n 0.1n 0 0.2n 200)
+IPULSE 0 pd pwl(0 0 22u 0 22.001u 40u 22.005u 40u 22.006u 0)
+VBRK   brk 0 pulse(0 0 21.99u 0.1n 0.1n 0 0.2n 200)
 RBRK   brk 0 1k
 .control
 save v(out) v(xdut.vs2)
-* 1: the probe at rest, at 2 us
-tran 1n 2.05u 0 10n
-meas tran b0 find v(out) at=1.999u
-meas tran p0 max v(out) from=2u to=2.03u
-meas tran vr find v(xdut.vs2) at=1.999u
+* 1: the probe at rest, at 22 us
+tran 1n 22.05u 0 10n
+meas tran b0 find v(out) at=21.999u
+meas tran p0 max v(out) from=22u to=22.03u
+meas tran vr find v(xdut.vs2) at=21.999u
 let g0 = p0 - b0
 set g0s = "$&g0"
 set vrs = "$&vr"
 * 2: the step on, 1 to 2 us; the probe at 22 us
 alter @iamb[pwl] = [ 0 0 1u 0 2u 1u ]
-alter @ipulse[pwl] = [ 0 0 22u 0 22.001u 40u 22.005u 40u 22.006u 0 ]
-alter @vbrk[pulse] = [ 0 0 21.99u 0.1n 0.1n 0 0.2n 200 ]
 tran 1n 22.05u 0 10n
 meas tran b1 find v(out) at=21.999u
 meas tran p1 max v(out) from=22u to=22.03u

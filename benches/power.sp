@@ -12,7 +12,7 @@ save v(out) v(xdut.vs2) i(vdd)
 * 1: VDD in 1 us; IREF final at 21 us; 1000 us after that
 alter @vdd[pwl] = [ 0 0 1u $&vfin ]
 alter @iref[pwl] = [ 0 0 20u 0 21u 50u ]
-tran 20n 1021u
+tran 50n 1021u
 meas tran iavg avg i(vdd) from=1020u to=1021u
 meas tran vsf find v(xdut.vs2) at=1021u
 meas tran outf find v(out) at=1021u
@@ -31,7 +31,7 @@ echo "out_dc_v = $&outf"
 * 2: VDD in 1 ms; IREF final at 1020 us; 1000 us after that
 alter @vdd[pwl] = [ 0 0 1m $&vfin ]
 alter @iref[pwl] = [ 0 0 1019u 0 1020u 50u ]
-tran 50n 2020u
+tran 100n 2020u
 meas tran vsf2 find v(xdut.vs2) at=2020u
 let dev2 = abs(v(xdut.vs2) - vsf2)
 meas tran tset2 when dev2=0.01 fall=last

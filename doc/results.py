@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Writes the results table of README.md (between its 'results:begin' and 'results:end' markers)
-from the last signoff run's build/signoff/jortia/spec/values.csv: for each row of the
-configuration, the figure at tt (27 C, 3.3 V where a row sweeps supply and temperature) and at the
-point with the least margin to its limit, naming the run (`signoff run signoff/jortia.toml`) and
-the commit it was made on. A row that the run does not take at tt (noise at slow_hot, linearity at
+from the last signoff runs' values.csv: build/signoff/jortia (the drawn core extracted, `signoff run
+signoff/jortia.toml`) and build/signoff/jortia-schematic (the same configuration with the core as
+schematic, `make schematic`). For each row of the configuration: the extracted figure at tt (27 C,
+3.3 V where a row sweeps supply and temperature), the worst figure of each run (the point with the
+least margin to its limit) side by side, naming the runs and the commit they were made on. A row that the run does not take at tt (noise at slow_hot, linearity at
 slow_cold, the mismatch rows) gets its tt figure from `signoff sim signoff/jortia.toml BENCH
 --corner tt --samples 0` (no mismatch), marked so. Run: python3 doc/results.py COMMIT (make results)."""
 import csv
@@ -15,6 +16,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 VALUES = ROOT / "build" / "signoff" / "jortia" / "spec" / "values.csv"
+SCHEMATIC = ROOT / "build" / "signoff" / "jortia-schematic" / "spec" / "values.csv"
 
 
 def rows():
@@ -63,18 +65,33 @@ def figures():
     return out
 
 
-def table(commit):
+def read(path):
     values = {}
-    for r in csv.DictReader(VALUES.open()):
-        values.setdefault(r["row"], []).append((r["where"], float(r["value"]) if r["value"] else None))
+    for r in csv.DictReader(path.open()):
+        if r["value"]:
+            values.setdefault(r["row"], []).append((r["where"], float(r["value"])))
+    return values
+
+
+def worst(got, lo, hi):
+    return min(got, key=lambda wv: margin(wv[1], lo, hi)) if got else (None, None)
+
+
+def table(commit):
+    values, schem = read(VALUES), read(SCHEMATIC)
     figs = figures()
-    lines = [f"Figures of `signoff run signoff/jortia.toml` at commit {commit}, schematic (no layout yet);",
-             "tt figures marked * are from `signoff sim ... --corner tt --samples 0` on the same commit.",
-             "", "| row | limit | unit | tt | worst | worst at | status |", "|---|---|---|---|---|---|---|"]
+    lines = [f"Figures of `signoff run signoff/jortia.toml` (the drawn core extracted, capacitance only) and",
+             f"of `make schematic` (the same run with the core as schematic), both at commit {commit};",
+             "tt figures marked * are from `signoff sim ... --corner tt --samples 0` (extracted) on the same commit.",
+             "",
+             "| row | limit | unit | tt | worst, schematic | worst, extracted | extracted worst at | status |",
+             "|---|---|---|---|---|---|---|---|"]
     for name, about, lo, hi, unit, stretch in rows():
-        got = [(w, v) for w, v in values.get(name, []) if v is not None]
+        got = values.get(name, [])
+        s_where, s_worst = worst(schem.get(name, []), lo, hi)
+        s_txt = "-" if s_worst is None else f"{s_worst:.4g}"
         if not got:
-            lines.append(f"| {name} | {limit(lo, hi)} | {unit} | - | - | - | not measured |")
+            lines.append(f"| {name} | {limit(lo, hi)} | {unit} | - | {s_txt} | - | - | not measured |")
             continue
         tt = [v for w, v in got if w in ("tt", "tt temp=27 vdd=3.3")]
         if tt:
@@ -82,10 +99,10 @@ def table(commit):
         else:
             bench, fig = figs[name].split(".")
             tt_s = f"{sim_tt(bench, fig):.4g} *"
-        where, worst = min(got, key=lambda wv: margin(wv[1], lo, hi))
-        ok = margin(worst, lo, hi) >= 0
+        where, w = worst(got, lo, hi)
+        ok = margin(w, lo, hi) >= 0
         status = ("met" if ok else "missed") + (" (stretch)" if stretch else "")
-        lines.append(f"| {name} | {limit(lo, hi)} | {unit} | {tt_s} | {worst:.4g} | {where} | {status} |")
+        lines.append(f"| {name} | {limit(lo, hi)} | {unit} | {tt_s} | {s_txt} | {w:.4g} | {where} | {status} |")
     return "\n".join(lines)
 
 
