@@ -8,7 +8,7 @@ CONFIGS := signoff/jortia.toml $(DRAWN:%=signoff/%.toml)
 # signoff runs the command benches with the python3 on PATH: the environment's.
 SIGNOFF := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff
 
-.PHONY: venv sim layout extract test schematic constants results clean
+.PHONY: venv sim layout extract test schematic recovery constants results clean
 
 # The packages the project imports: numpy, scipy, matplotlib, pytest.
 venv: $(VENV)/.installed
@@ -36,13 +36,21 @@ test: venv extract
 	for c in $(CONFIGS); do $(SIGNOFF) run $$c || exit 1; done
 	$(PYTHON) -m pytest -q tests/after_signoff
 
+# The datasheet's recovery curves (not in CI): probe gain error against delay after ambient steps and
+# one strong return, extracted core, tt and slow_cold; writes doc/recovery.png and doc/recovery.csv.
+recovery: venv extract
+	$(PYTHON) benches/recovery.py
+
 # Regenerates trim/constants.py (k and alpha of the trim model) from the extracted core (R6).
 constants: venv extract
 	$(PYTHON) trim/characterise.py
 
-# The whole signoff run with the core as schematic (not in CI), for the results table's comparison.
+# Every bench of signoff/jortia.toml at its rows' corners and samples with the core as schematic
+# (not in CI), for the results table's comparison with the extracted core; exits non-zero while a row
+# is missed (signoff sim).
+BENCHES := ac noise trim pulse loop psrr power echo ambient overload clamp
 schematic: venv
-	$(SIGNOFF) run signoff/jortia.toml -D drawn= --out build/signoff/jortia-schematic
+	$(SIGNOFF) sim signoff/jortia.toml $(BENCHES) --schematic --out build/signoff/jortia-schematic
 
 # Rewrites README.md's results table from the last signoff runs (build/signoff/jortia and
 # build/signoff/jortia-schematic).

@@ -42,7 +42,7 @@ def pulses(folder):
 
 
 def main():
-    docs = ROOT / "docs"
+    docs = ROOT / "doc"
     docs.mkdir(exist_ok=True)
     with tempfile.TemporaryDirectory() as tmp:
         folder = Path(tmp)

@@ -84,8 +84,8 @@ corner (row startup).
 Both install numpy, scipy, matplotlib and pytest into a virtual environment under build/ first
 (`make venv`). `make layout` draws the core (build/gds/, never committed); `make extract` writes
 the extracted netlists (build/extracted/); `make constants` regenerates the trim model's k and alpha
-(trim/constants.py) from the extracted core; `make schematic` runs the whole signoff with the core
-as schematic (not in CI); `make results` rewrites the table above from the last two runs. CI runs
+(trim/constants.py) from the extracted core; `make schematic` runs every bench at its rows' corners with the
+core as schematic (not in CI); `make results` rewrites the table above from the last two runs. CI runs
 `.ci/run`, which installs what the project uses and calls `make test`.
 
 ## Tools the project needs

@@ -131,3 +131,20 @@ or plain ngspice runs of the blocks at the time; the current figures are in READ
   it): noise +0.01 pA/rtHz at slow_hot, bandwidth -1.2 MHz.
 - A first negative side of 2 um took IN to -1.9 V for -1 mA out of IN; 10 um gives -1.1 V. No
   gate-on-VSS device holds -0.3 V at 1 mA; a photodiode does not drive that current (no row).
+
+## F17 Layout of the core: what the drawing met
+- LVS open on C_X's top plate, with MIM.e and TM1.b errors: the cmim PCell insets its TopMetal1
+  plate 0.32 um from the MIM edge for a 46 um cap, so a tab drawn from the MIM edge missed it. Fix:
+  the tab starts 2 um inside the plate.
+- LU.a in tia_gain2 (P+ over 20 um from a well tie): 20 um fingers on a 180 um M5 with one tap
+  column. Fix: n-tap rows along each PMOS, above its source bus and under the other.
+- DRC M2.d/M3.d/M4.d (metal area) on 1x1 via stacks that skip layers: 2x2 stacks there. Off-grid
+  vias where R_z's stacks were 20/3 um apart: 5 um spacing.
+- C1T in three pieces once every C1T link under the IN lines was dropped: the links stay below the
+  lines' span, and the script asserts C1T is one piece.
+- The kit's via_stack PCell fails (TypeError) with its cut counts as strings; the script passes
+  each declared integer parameter as an integer.
+- Two layout runs at once clash in the kit's PCell library, which writes a fixed file under /tmp
+  (FileNotFoundError on /tmp/bondpad_code_pre.py): `make layout` draws one cell at a time.
+- The planted layout fault (one C1 unit's plate on VS2) moves the array's own ratio row by one unit
+  in 33 (4.13 -> 4.01, inside its bounds): only LVS catches it, as the issue asks.
