@@ -1,20 +1,108 @@
-Second review of the plan: cases that held
-==========================================
+Design review: findings and the runs that show them
+===================================================
 
-Cases found by reading the plan and the specification, each checked with the shortest simulation
-that shows it; figures from ``signoff sim signoff/jortia.toml echo --corner slow_cold`` and the
-``echo_pair_*`` rows of ``signoff run signoff/jortia.toml`` (schematic).
+One table for every finding of the project's design reviews (the review before design, R1-R10; the
+review of the first cut as built, R11-R15; the second review's case): the test or run that shows
+it, and its state now. Runs named below, all at commit 1f28d25:
 
-Case 1: a second echo soon after a strong first one
----------------------------------------------------
+- **E**: ``signoff run signoff/jortia.toml`` (the drawn core extracted, capacitance only; five
+  corners, 16 mismatch samples where a row asks); last line ``SIGNOFF OPEN``, open items in
+  signoff/pending.
+- **S**: ``make schematic`` (the same benches with the core as schematic).
+- **B**: ``signoff run signoff/tia_input.toml``, ``tia_gain2.toml``, ``tia_cfb.toml`` (each drawn
+  block: DRC, LVS, its own row extracted); ``SIGNOFF PASS`` each.
+- **P**: ``make test``'s pytest (tests/).
 
-Held. An 80 uA, 5 ns pulse takes VS2 down by about 0.36 V, and VS2 comes back with the time
-constant of the low edge of the capacitive-feedback band, A0 C2 Rbias1, about 5 us at the slow
-corner, -40 C, 3.0 V: longer than the plan's 0.4-1.6 us. A second 80 uA echo 100 ns later starts with
-VS2 still 0.35 V low, M2 leaves saturation (0.08 V across it at the peak) and its peak is 11-13 %
-below the first. The project keeps the case as the row ``echo_pair_80ua`` (bench ``echo``, at most
-2 %), which is open in signoff/pending: a recovery within 100 ns would need the band to start
-near 1.6 MHz, against the cf_band row, and 0.35 V more headroom at 3.0 V is not in this
-architecture. The ports now state the least spacing and charge (README, Ports): two echoes of up
-to 0.2 pC each (40 uA, 5 ns) 100 ns apart hold 0.8 % (row ``echo_pair_40ua``); two full-scale
-echoes need more than about 5 us between them.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 30 42
+
+   * - id
+     - finding
+     - test or run that shows it
+     - state now
+   * - R1
+     - The output follower's gain was left out of Z_T
+     - ac bench: ``rt10`` at codes 0/8/15, ``af_10mhz``; row transimpedance at fast_cold
+     - M6 in an isolated p-well, bulk on OUT: A_f 0.984 at tt (E); rt10 4.09/5.04/5.82 kOhm at codes
+       0/8/15 (E, tt); transimpedance 5.09 kOhm at worst (E), met at every corner. Closed.
+   * - R2
+     - The trim's error window had a slip
+     - tests/test_trim.py over tests/cases/trim_cases.toml (gains at and beyond the window's edges,
+       failed measurements) (P)
+     - Window [target/s15, target/s0] from k and alpha, an error outside it and beyond 2.5 % after
+       refinement; the cases pass (P). Closed.
+   * - R3
+     - Headroom at slow_cold, 3.0 V had no spare
+     - rows linearity, linearity_mc, linearity_hot; pulse prints ``m2_vsd_min_v``,
+       ``m1c_vds_min_v``, ``vs2_dip_v``
+     - linearity 0.37 %, linearity_mc at most 1.00 % (E, slow_cold); M2 keeps 0.37 V at the 80 uA
+       peak (E). Open beyond the locked rows: linearity_hot 4.9 % at slow_hot (E; pending, notes
+       F13) and echo_pair_80ua (below).
+   * - R4
+     - X and VS2 had no DC feedback
+     - rows transimpedance_mc, linearity_mc, phase_margin_servo, startup; ac ``rt10_dc5u_kohm``
+     - PI servo on VB1 (notes F1, F14): transimpedance_mc 4.92-5.11 kOhm (E); rt10 with 5 uA of DC
+       input 5.038 kOhm against 5.038 (E, tt); phase_margin_servo at least 68.4 deg (E). Closed.
+   * - R5
+     - Noise budget understated
+     - row noise at slow_hot; the noise bench prints each term's share (benches/noise_terms.py)
+     - 2.78 pA/rtHz at slow_hot (E; S 3.11); M5 56 % of the output noise power, Rbias1 13 %, M1 and
+       its load 12 %, R2 11 %, the follower 6 % (E). Closed; the 2.5 stretch is missed.
+   * - R6
+     - The trim's unit ratio ignored parasitic units
+     - ``make constants``: trim/characterise.py on the extracted core; tests/test_trim_constants.py
+       (P); the trim bench uses k and alpha
+     - k = 2.03, alpha = 0.010 from the extracted core (k 1.40 on the schematic: the wiring on VS2
+       counts as C1); transimpedance rows met on the extracted core (E). Closed.
+   * - R7
+     - Loop-gain requirement contradicted the stability plan
+     - loop bench: ``pm_deg`` at codes 0/8/15 at every corner, ``a0``; trim rows over temperature
+     - phase margin at least 72.2 deg (E; S 70.5); A0 97-169 (E): under the plan's 100 at fast_hot
+       (97), where transimpedance is met (E). C_X 3.55 pF and R_z 75 Ohm were set on the
+       extracted core (notes F15).
+   * - R8
+     - The planted fault "Rbias1 at a quarter" is not caught
+     - a [[fault]] with fails = "spec:noise", and the model's noise figure
+     - Not built yet: pending fault_rbias1_copied_line; it comes with the model bench. The two
+       faults built in this release are caught (E: M5C left out fails cf_band; B: a C1 unit on
+       the C2 plate fails LVS of tia_cfb).
+   * - R9
+     - Supply paths beside C1
+     - row psrr at every corner
+     - 34.3 dB at worst (E, slow_cold; limit 30). Closed.
+   * - R10
+     - Small inconsistencies
+     - trim rows; the model bench will use the same C_in
+     - The gain allocation holds on the extracted core: transimpedance 4.92-5.11 kOhm over corners,
+       supply, temperature and mismatch (E). The model is not built yet.
+   * - R11
+     - A change of ambient light threw VS2 out of its window for > 100 us
+     - ambient bench, row ambient_step (tt, slow_cold); ``make recovery`` for the curve
+     - 0.014 % at worst, 20 us after either edge of a 1 uA step (E; +118 % before). Closed.
+   * - R12
+     - One strong return biased the part wrong for ~200 us
+     - overload bench, row overload_recovery (tt, slow_cold)
+     - 0.22 % at worst 10 us after 800 uA for 5 ns (E; +172 % before); the down detector is gone.
+       Closed.
+   * - R13
+     - Nothing clamped IN
+     - clamp bench, rows input_clamp and input_clamp_low at every corner; noise and bandwidth
+     - IN at most 2.32 V for 1 mA over 1 us, 0.68 V under VDD at slow_cold, never below 0.65 V (E);
+       under 1 nA and ~36 fF at rest (E, clamp bench); noise and bandwidth met (E). Closed.
+   * - R14
+     - Start-up and the servo's stability were shown at tt only
+     - rows startup and phase_margin_servo at every corner (power bench: 1 us and 1 ms ramps, IREF
+       20 us late)
+     - startup at most 40.1 us (E, slow_cold; limit 500); phase_margin_servo at least 68.4 deg (E).
+       Closed.
+   * - R15
+     - A supply dip was feared to take M5/M5C's headroom
+     - none: the review simulated it and it held
+     - Not re-run here; no row.
+   * - Second review, case 1
+     - A second echo soon after a strong first one
+     - rows echo_pair_80ua and echo_pair_40ua (echo bench, slow_cold)
+     - Open: two 80 uA echoes 100 ns apart differ by 8.3 % (E; 11 % before the PI servo), VS2 still
+       0.35 V low when the second starts; pending. Two 40 uA echoes: 0.63 % (E). The ports state
+       the spacing and charge that hold (README).

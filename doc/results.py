@@ -30,11 +30,12 @@ def rows():
 
 
 def margin(v, lo, hi):
+    """Share of the limit to spare (in the row's unit where the limit is zero)."""
     m = []
     if lo is not None:
-        m.append((v - lo) / abs(lo))
+        m.append((v - lo) / (abs(lo) or 1.0))
     if hi is not None:
-        m.append((hi - v) / abs(hi))
+        m.append((hi - v) / (abs(hi) or 1.0))
     return min(m)
 
 
@@ -81,7 +82,8 @@ def table(commit):
     values, schem = read(VALUES), read(SCHEMATIC)
     figs = figures()
     lines = [f"Figures of `signoff run signoff/jortia.toml` (the drawn core extracted, capacitance only) and",
-             f"of `make schematic` (the same run with the core as schematic), both at commit {commit};",
+             f"of `make schematic` (every bench at its rows' corners and samples, the core as schematic),",
+             f"both at commit {commit};",
              "tt figures marked * are from `signoff sim ... --corner tt --samples 0` (extracted) on the same commit.",
              "",
              "| row | limit | unit | tt | worst, schematic | worst, extracted | extracted worst at | status |",

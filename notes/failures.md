@@ -88,12 +88,17 @@ or plain ngspice runs of the blocks at the time; the current figures are in READ
   and M2 leaves saturation (VS2 - OUT1 = 0.08 V). Recovery in 100 ns would need the CF band to start
   near 1.6 MHz, against the cf_band row; 0.35 V more headroom at 3.0 V is not in this architecture.
 - State: the ports limit the charge: two 40 uA echoes 100 ns apart hold 0.8 % (echo_pair_40ua).
+- With the PI servo (F14) and the extracted core: 8.3 % (`signoff run signoff/jortia.toml` at
+  1f28d25; schematic 10.0 %): the servo's crossover (~0.2 MHz) shortens VS2's recovery from ~5 us
+  to ~1 us, but 100 ns is still far inside it; echo_pair_40ua 0.63 %.
 
 ## F13 Slow_hot compresses the 80 uA pulse
 - Symptom: lin_err_pct ~8 % at slow_hot (no row there; pulse_response holds).
 - Cause: at 125 C the saturation voltages of M5 and M5C grow by ~0.17 V and VS2 sits lower; M1C
   and M2 run short of headroom at the peak.
-- State: open; the linearity rows are specified at slow_cold only.
+- State: open; the locked linearity rows are specified at slow_cold only. The project's row
+  linearity_hot (at most 2 % at slow_hot) reads 4.9 % on the extracted core (`signoff run
+  signoff/jortia.toml` at 1f28d25; schematic 5.6 %); no attempt yet (pending).
 
 ## F14 The servo held VS2 only at rest (review R11, R12, R14)
 - Symptom: after a 1 uA ambient step the 40 uA probe's gain was +33 % 20 us after the edge (tt),
