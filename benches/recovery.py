@@ -68,7 +68,7 @@ def main():
             ax.loglog(*zip(*pts), marker="o", ls="-" if corner == "tt" else "--", label=f"{case}, {corner}")
     ax.axhline(2, color="grey", lw=0.8, ls=":")
     ax.set(xlabel="delay after the disturbance (us)", ylabel="|probe gain error| (%)",
-           title="jortia recovery: 40 uA probe after 1 uA ambient steps, 800 uA return")
+           title="jortia recovery, 40 uA probe, extracted core, code 8")
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=7)
     fig.tight_layout()
