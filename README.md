@@ -106,7 +106,9 @@ Both install numpy, scipy, matplotlib and pytest into a virtual environment unde
 (`make venv`). `make layout` draws the core (build/gds/, never committed); `make extract` writes
 the extracted netlists (build/extracted/); `make constants` regenerates the trim model's k and alpha
 (trim/constants.py) from the extracted core; `make schematic` runs every bench at its rows' corners with the
-core as schematic (not in CI); `make results` rewrites the table above from the last two runs. CI runs
+core as schematic (not in CI); `make recovery` records the probe's gain error against delay after
+ambient steps and one strong return (doc/recovery.png and .csv, extracted core, not in CI); `make
+results` rewrites the table above from the last two runs. CI runs
 `.ci/run`, which installs what the project uses and calls `make test`.
 
 ## Tools the project needs
