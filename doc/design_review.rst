@@ -104,5 +104,5 @@ it, and its state now. Runs named below, all at commit 1f28d25:
      - A second echo soon after a strong first one
      - rows echo_pair_80ua and echo_pair_40ua (echo bench, slow_cold)
      - Open: two 80 uA echoes 100 ns apart differ by 8.3 % (E; 11 % before the PI servo), VS2 still
-       0.35 V low when the second starts; pending. Two 40 uA echoes: 0.63 % (E). The ports state
+       0.34 V low when the second starts; pending. Two 40 uA echoes: 0.63 % (E). The ports state
        the spacing and charge that hold (README).
