@@ -82,7 +82,7 @@ netlist; `SIGNOFF PASS` each); pictures in doc/:
 | cell | area | wiring | own rows (worst over the five corners) |
 |---|---|---|---|
 | tia_input | 18,773 um2 | 358 fF | A0 101.4 (>= 100), gm1 7.86 mS (>= 7.5), both at slow_hot |
-| tia_gain2 | 16,503 um2 | 883 fF | R2 0.897 kOhm (0.89 to 1.24) at fast_cold, gm2 8.38 mS (>= 8) at slow_hot |
+| tia_gain2 | 16,503 um2 | 883 fF | R2 0.897 kOhm (0.89 to 1.22) at fast_cold, gm2 8.38 mS (>= 8) at slow_hot |
 | tia_cfb | 24,561 um2 | 334 fF | C1/C2 at code 8: 4.12 (3.86 to 4.52); the planted layout fault is caught by LVS |
 
 ## Ports
