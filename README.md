@@ -85,6 +85,11 @@ netlist; `SIGNOFF PASS` each); pictures in doc/:
 | tia_gain2 | 16,503 um2 | 883 fF | R2 0.897 kOhm (0.89 to 1.22) at fast_cold, gm2 8.38 mS (>= 8) at slow_hot |
 | tia_cfb | 24,561 um2 | 334 fF | C1/C2 at code 8: 4.12 (3.86 to 4.52); the planted layout fault is caught by LVS |
 
+## Production trim codes
+
+<!-- trim-codes:begin -->
+<!-- trim-codes:end -->
+
 ## Ports
 
 `IN`: photocurrent input (anode side, current flows into IN), DC ~0.65-0.9 V; the clamp holds it
