@@ -53,9 +53,11 @@ schematic: venv
 	$(SIGNOFF) sim signoff/jortia.toml $(BENCHES) --schematic --out build/signoff/jortia-schematic
 
 # Rewrites README.md's results table from the last signoff runs (build/signoff/jortia and
-# build/signoff/jortia-schematic).
+# build/signoff/jortia-schematic), and its production trim codes from the trim logs of the first.
+# HEAD must be the commit the runs were made on.
 results: venv
 	$(PYTHON) doc/results.py $$(git rev-parse --short HEAD)
+	$(PYTHON) doc/trim_codes.py $$(git rev-parse --short HEAD)
 
 clean:
 	rm -rf build .pytest_cache tests/__pycache__ tests/after_signoff/__pycache__ trim/__pycache__ benches/__pycache__

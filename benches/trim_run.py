@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 """jortia trim bench (command bench, one ngspice session a run).
 
-At 27 C and 3.3 V, with the point's process and mismatch, the production trim procedure
-(trim.procedure.trim) measures |Z_T| at 10 MHz through the transistors, chooses the code and
-refines it; the code is then held and |Z_T| at 10 MHz is measured at the point's supply and
-temperature ($SIGNOFF_VDD, $SIGNOFF_TEMP). Prints rt_kohm, code, r_mid_kohm and trim_kohm (the
-gain at the trim point). Exits non-zero when a simulation fails or the part cannot be trimmed.
+At 27 C and 3.3 V, with the point's process and mismatch, the production trim entry point
+(trim.production.production_trim, with its defaults: what a tester runs) measures |Z_T| at 10 MHz
+through the transistors, chooses the code and refines it, and prints its report; the code is then
+held and |Z_T| at 10 MHz is measured at the point's supply and temperature ($SIGNOFF_VDD,
+$SIGNOFF_TEMP). Prints rt_kohm, code (the production code), r_mid_kohm and trim_kohm (the gain at
+the trim point). Exits non-zero when a simulation fails or the part is rejected (no code).
 """
 import os
 import sys
@@ -16,8 +17,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from ngshared import Ngspice, NgspiceError  # noqa: E402
-from trim import constants  # noqa: E402
-from trim.procedure import TrimError, trim  # noqa: E402
+from trim.production import production_trim  # noqa: E402
 
 TRIM_TEMP, TRIM_VDD = 27.0, 3.3
 
@@ -69,17 +69,22 @@ def main() -> int:
         ng.cmd(f"source {deck(folder)}")
         print(f"trim step at {TRIM_TEMP:g} C and {TRIM_VDD:g} V")
         bench.point(TRIM_VDD, TRIM_TEMP)
-        result = trim(bench.rt10, target=constants.TARGET_KOHM, k=constants.K, alpha=constants.ALPHA)
-        print(f"trim steps (code, kOhm): {result.steps}")
+        code, report = production_trim(bench.rt10)
+        print(f"trim steps (code, kOhm): {report.steps}")
+        print(report.text())
+        if code is None:
+            print(f"trim bench failed: part rejected, no code: {report.error_type}: {report.message}",
+                  file=sys.stderr)
+            return 1
         print(f"check at {temp:g} C and {vdd:g} V, code held")
         bench.point(vdd, temp)
-        rt = bench.rt10(result.code)
-    except (NgspiceError, TrimError) as exc:
+        rt = bench.rt10(code)
+    except NgspiceError as exc:
         print(f"trim bench failed: {exc}", file=sys.stderr)
         return 1
-    print(f"r_mid_kohm = {result.r_mid_kohm:.5g}")
-    print(f"trim_kohm = {result.rt_kohm:.5g}")
-    print(f"code = {result.code}")
+    print(f"r_mid_kohm = {report.r_mid_kohm:.5g}")
+    print(f"trim_kohm = {report.rt_kohm:.5g}")
+    print(f"code = {code}")
     print(f"rt_kohm = {rt:.5g}")
     return 0
 

@@ -11,12 +11,26 @@ from .procedure import (
     window,
 )
 
+# trim.production is loaded when first asked for, so that `python3 -m trim.production` runs the
+# module once, as __main__ (imported here first, runpy warns and it would be loaded twice).
+_PRODUCTION = ("TrimReport", "production_trim")
+
+
+def __getattr__(name):
+    if name in _PRODUCTION:
+        from . import production
+        return getattr(production, name)
+    raise AttributeError(f"module {__name__!r} has no attribute {name!r}")
+
+
 __all__ = [
     "MeasurementFailed",
     "OutOfTolerance",
     "OutOfWindow",
     "TrimError",
+    "TrimReport",
     "TrimResult",
+    "production_trim",
     "solve_code",
     "span",
     "trim",

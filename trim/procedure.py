@@ -103,7 +103,7 @@ def trim(measure: Callable[[int], float], target: float = 5.0, k: float = 4.0,
 
     code0 = round_half_up(solve_code(R_mid)); the neighbour code0 + 1 is tried if
     R(code0) < target, code0 - 1 if R(code0) > target (when inside 0..15), and kept
-    if strictly nearer.  Code 8 is not measured twice: if code0 = 8, R(code0) = R_mid.
+    if strictly nearer.  Code 8 is not measured twice: R(8) = R_mid as code0 and as the neighbour.
     Raises OutOfWindow, MeasurementFailed or OutOfTolerance (all TrimError).
     """
     _check_model(k, alpha)
@@ -137,7 +137,7 @@ def trim(measure: Callable[[int], float], target: float = 5.0, k: float = 4.0,
     side = (rt < target) - (rt > target)  # +1 below target, -1 above, 0 on target
     nb = code + side
     if side and CODE_MIN <= nb <= CODE_MAX:
-        r_nb = meas(nb)
+        r_nb = r_mid if nb == CODE_MID else meas(nb)
         if abs(r_nb - target) < abs(rt - target):
             code, rt = nb, r_nb
 

@@ -337,3 +337,212 @@ alpha = 0.0
 fail = { code = 12, mode = "zero" }    # R(11) = 4.945 < 5 -> neighbour 12 is measured
 expect_error = "measurement"
 expect_codes = [8, 11, 12]
+
+# ---- the extracted array: k = 2.034, alpha = 0.0102 (trim/constants.py) -----------------------
+# units(c) = 34.034 + 0.9898c, units(8) = 34.034 + 7.9184 = 41.9524, units(15) = 48.881.
+#   s0 = 34.034/41.9524 = 0.811253, s15 = 48.881/41.9524 = 1.165154;
+#   window = [5*41.9524/48.881, 5*41.9524/34.034] = [209.762/48.881, 209.762/34.034] = [4.291279, 6.163307].
+#   code* = (209.762/r_mid - 34.034)/0.9898.
+# R_mid values 5.0378, 5.5368, 4.5251, 5.0816 are the tt, slow_hot, fast_cold and tt sample 14
+# R_mid of the trim bench (signoff run signoff/jortia.toml at 1f28d25), here on the model plant.
+
+[[case]]
+id = "ext-rmid-4.2912-below-window"
+r_mid = 4.2912         # 4.2912 < 4.291279 (code* = 15.0009 would round to 15: no clamp)
+k = 2.034
+alpha = 0.0102
+expect_error = "window"
+expect_codes = [8]
+
+[[case]]
+id = "ext-rmid-4.2913-lower-edge-code15"
+r_mid = 4.2913         # 4.2913 >= 4.291279, inside by 5e-6
+k = 2.034
+alpha = 0.0102
+# code* = (209.762/4.2913 - 34.034)/0.9898 = (48.88076 - 34.034)/0.9898 = 14.9998 -> 15
+# R(15) = 4.2913*48.881/41.9524 = 5.000025 > 5 -> try 14: 4.2913*47.8912/41.9524 = 4.898778
+# |+0.000025| < |-0.101222| -> keep 15
+expect_code = 15
+expect_rt = 5.000025
+expect_codes = [8, 15, 14]
+
+[[case]]
+id = "ext-rmid-6.163-upper-edge-code0"
+r_mid = 6.163          # 6.163 <= 6.163307, inside by 5e-5
+k = 2.034
+alpha = 0.0102
+# code* = (209.762/6.163 - 34.034)/0.9898 = (34.0357 - 34.034)/0.9898 = 0.0017 -> 0
+# R(0) = 6.163*34.034/41.9524 = 4.999751 < 5 -> try 1: 6.163*35.0238/41.9524 = 5.145157
+# |-0.000249| < |+0.145157| -> keep 0
+expect_code = 0
+expect_rt = 4.999751
+expect_codes = [8, 0, 1]
+
+[[case]]
+id = "ext-rmid-6.164-above-window"
+r_mid = 6.164          # 6.164 > 6.163307 (code* = -0.0039 would round to 0: no clamp)
+k = 2.034
+alpha = 0.0102
+expect_error = "window"
+expect_codes = [8]
+
+[[case]]
+id = "ext-rmid-4.19524-lower-edge-exact-target-4.8881"
+r_mid = 4.19524
+k = 2.034
+alpha = 0.0102
+target = 4.8881
+# window lo = 4.8881*41.9524/48.881 = 4.19524 -> r_mid on the lower edge, inside
+# code* = (4.8881*41.9524/4.19524 - 34.034)/0.9898 = (48.881 - 34.034)/0.9898 = 14.847/0.9898 = 15
+# R(15) = 4.19524*48.881/41.9524 = 4.8881 (to float rounding); a hair above -> try 14:
+# 4.19524*47.8912/41.9524 = 4.78912, farther -> keep 15
+expect_code = 15
+expect_rt = 4.8881
+
+[[case]]
+id = "ext-rmid-4.19524-upper-edge-exact-target-3.4034"
+r_mid = 4.19524
+k = 2.034
+alpha = 0.0102
+target = 3.4034
+# window hi = 3.4034*41.9524/34.034 = 4.19524 -> r_mid on the upper edge, inside
+# code* = (3.4034*41.9524/4.19524 - 34.034)/0.9898 = (34.034 - 34.034)/0.9898 = 0
+# R(0) = 4.19524*34.034/41.9524 = 3.4034 (to float rounding); a hair below -> try 1:
+# 4.19524*35.0238/41.9524 = 3.50238, farther -> keep 0
+expect_code = 0
+expect_rt = 3.4034
+
+[[case]]
+id = "ext-rmid-5.0378-tt-code8"
+r_mid = 5.0378
+k = 2.034
+alpha = 0.0102
+# code* = (209.762/5.0378 - 34.034)/0.9898 = (41.63762 - 34.034)/0.9898 = 7.682 -> 8
+# R(8) = R_mid = 5.0378 > 5 -> try 7: 5.0378*40.9626/41.9524 = 4.918941
+# |+0.0378| < |-0.081059| -> keep 8
+expect_code = 8
+expect_rt = 5.0378
+expect_codes = [8, 7]
+
+[[case]]
+id = "ext-rmid-5.5368-slow-hot-code4"
+r_mid = 5.5368
+k = 2.034
+alpha = 0.0102
+# code* = (209.762/5.5368 - 34.034)/0.9898 = (37.88507 - 34.034)/0.9898 = 3.891 -> 4
+# R(4) = 5.5368*37.9932/41.9524 = 5.014272 > 5 -> try 3: 5.5368*37.0034/41.9524 = 4.883640
+# |+0.014272| < |-0.11636| -> keep 4
+expect_code = 4
+expect_rt = 5.014272
+expect_codes = [8, 4, 3]
+
+[[case]]
+id = "ext-rmid-4.5251-fast-cold-code12"
+r_mid = 4.5251
+k = 2.034
+alpha = 0.0102
+# code* = (209.762/4.5251 - 34.034)/0.9898 = (46.35522 - 34.034)/0.9898 = 12.448 -> 12
+# R(12) = 4.5251*45.9116/41.9524 = 4.952150 < 5 -> try 13: 4.5251*46.9014/41.9524 = 5.058913
+# |-0.04785| < |+0.058913| -> keep 12
+# (the bench's transistors chose 13 there: their step from 12 to 13 is smaller than the model's)
+expect_code = 12
+expect_rt = 4.952150
+expect_codes = [8, 12, 13]
+
+[[case]]
+id = "ext-rmid-5.0816-neighbour-is-mid-code7"
+r_mid = 5.0816
+k = 2.034
+alpha = 0.0102
+# code* = (209.762/5.0816 - 34.034)/0.9898 = (41.27873 - 34.034)/0.9898 = 7.319 -> 7
+# R(7) = 5.0816*40.9626/41.9524 = 4.961708 < 5 -> the neighbour is 8, already measured: R_mid 5.0816
+# |-0.038292| < |+0.0816| -> keep 7
+expect_code = 7
+expect_rt = 4.961708
+expect_codes = [8, 7]
+
+[[case]]
+id = "ext-rmid-4.60-code12"
+r_mid = 4.6
+k = 2.034
+alpha = 0.0102
+# code* = (209.762/4.6 - 34.034)/0.9898 = (45.60043 - 34.034)/0.9898 = 11.686 -> 12
+# R(12) = 4.6*45.9116/41.9524 = 5.034119 > 5 -> try 11: 4.6*44.9218/41.9524 = 4.925589
+# |+0.034119| < |-0.074411| -> keep 12
+expect_code = 12
+expect_rt = 5.034119
+expect_codes = [8, 12, 11]
+
+# Plants off the netlist by the extraction's spread of k and alpha: the schematic core gave
+# k = 1.402, alpha = 0.0113 (trim/constants.py before the core was drawn), the extracted 2.034,
+# 0.0102 (notes F15): dk = 0.632, dalpha = 0.0011, taken to both sides of the extracted values.
+
+[[case]]
+id = "ext-plant-k1.402-a0.0113-refine-down"
+r_mid = 4.33
+k = 2.034              # netlist (extracted)
+alpha = 0.0102
+plant_k = 1.402        # silicon at the schematic's k and alpha
+plant_alpha = 0.0113
+# code* = (209.762/4.33 - 34.034)/0.9898 = (48.44388 - 34.034)/0.9898 = 14.558 -> 15
+# plant units(c) = 33.402 + 0.9887c, units(8) = 41.3116:
+# R(15) = 4.33*48.2325/41.3116 = 5.055402 > 5 -> try 14: 4.33*47.2438/41.3116 = 4.951773
+# |-0.048227| < |+0.055402| -> move to 14
+expect_code = 14
+expect_rt = 4.951773
+expect_codes = [8, 15, 14]
+
+[[case]]
+id = "ext-plant-k2.666-a0.0091-refine-up"
+r_mid = 4.34
+k = 2.034
+alpha = 0.0102
+plant_k = 2.666        # k + 0.632, alpha - 0.0011
+plant_alpha = 0.0091
+# code* = (209.762/4.34 - 34.034)/0.9898 = (48.33226 - 34.034)/0.9898 = 14.446 -> 14
+# plant units(c) = 34.666 + 0.9909c, units(8) = 42.5932:
+# R(14) = 4.34*48.5386/42.5932 = 4.945802 < 5 -> try 15: 4.34*49.5295/42.5932 = 5.046769
+# |+0.046769| < |-0.054198| -> move to 15
+expect_code = 15
+expect_rt = 5.046769
+expect_codes = [8, 14, 15]
+
+[[case]]
+id = "ext-plant-k2.666-a0.0091-lower-edge"
+r_mid = 4.2913         # inside the netlist's window by 5e-6 (ext-rmid-4.2913-lower-edge-code15)
+k = 2.034
+alpha = 0.0102
+plant_k = 2.666
+plant_alpha = 0.0091
+# code* = 14.9998 -> 15
+# R(15) = 4.2913*49.5295/42.5932 = 4.990138 < 5 -> code 16 does not exist; -0.20 %, within 2.5 %
+expect_code = 15
+expect_rt = 4.990138
+expect_codes = [8, 15]
+
+[[case]]
+id = "ext-plant-k1.402-a0.0113-upper-edge"
+r_mid = 6.163          # inside the netlist's window by 5e-5 (ext-rmid-6.163-upper-edge-code0)
+k = 2.034
+alpha = 0.0102
+plant_k = 1.402
+plant_alpha = 0.0113
+# code* = 0.0017 -> 0
+# R(0) = 6.163*33.402/41.3116 = 4.983020 < 5 -> try 1: 6.163*34.3907/41.3116 = 5.130517
+# |-0.01698| < |+0.130517| -> keep 0; -0.34 %, within 2.5 %
+expect_code = 0
+expect_rt = 4.983020
+expect_codes = [8, 0, 1]
+
+[[case]]
+id = "ext-tolerance-leaky-switches-alpha0.9"
+r_mid = 4.6
+k = 2.034
+alpha = 0.0102
+plant_alpha = 0.9      # silicon: off switches leak, trim barely acts
+# code* = 11.686 -> 12 (as ext-rmid-4.60-code12)
+# plant units(c) = 34.034 + 0.1c, units(8) = 34.834:
+# R(12) = 4.6*35.234/34.834 = 4.652822 < 5 -> try 13: 4.6*35.334/34.834 = 4.666027, nearer -> keep 13
+# |4.666027 - 5|/5 = 6.68 % > 2.5 %
+expect_error = "tolerance"
+expect_codes = [8, 12, 13]

@@ -1,0 +1,200 @@
+"""Tests of the production trim entry point (trim/production.py): the function with a tester's
+callable, and the command `python3 -m trim.production FILE` on the measurement files of
+tests/cases/production/ (each file's comments work its case by hand)."""
+from __future__ import annotations
+
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from trim import constants, production_trim, window
+from trim.production import TrimReport, read_measurements, BadFile
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "production"
+K, ALPHA = constants.K, constants.ALPHA
+
+# file: (exit status, code, |Z_T| at the code, codes measured in order, error type)
+EXPECT = {
+    "nominal": (0, 8, 5.0378, [8, 7], None),
+    "edge_low": (0, 15, 5.000025, [8, 15, 14], None),
+    "edge_high": (0, 0, 4.999751, [8, 0, 1], None),
+    "model_given": (0, 4, 5.041667, [8, 4, 3], None),
+    "out_of_window_low": (1, None, None, [8], "OutOfWindow"),
+    "out_of_window_high": (1, None, None, [8], "OutOfWindow"),
+    "out_of_tolerance": (1, None, None, [8, 12, 13], "OutOfTolerance"),
+    "missing_code": (1, None, None, [8, 12], "MeasurementFailed"),
+    "nan_at_mid": (1, None, None, [], "MeasurementFailed"),
+    "malformed": (2, None, None, None, None),
+    "unknown_key": (2, None, None, None, None),
+    "bad_value": (2, None, None, None, None),
+    "bad_model": (2, None, None, None, None),
+}
+FIGURE_LINE = re.compile(r"^\s*\w+\s*=\s*[-+0-9.]", re.M)  # how a bench prints a figure
+
+
+def model(r_mid, k=K, alpha=ALPHA):
+    """A part that follows the trim model: |Z_T|(code) = R_mid * units(code) / units(8)."""
+    def measure(code):
+        measure.calls.append(code)
+        return r_mid * (32 + k + (1 - alpha) * code) / (32 + k + 8 * (1 - alpha))
+    measure.calls = []
+    return measure
+
+
+def command(name):
+    return subprocess.run([sys.executable, "-m", "trim.production", str(CASES / f"{name}.toml")],
+                          cwd=ROOT, capture_output=True, text=True, timeout=60)
+
+
+def test_every_case_file_has_an_expectation():
+    assert sorted(p.stem for p in CASES.glob("*.toml")) == sorted(EXPECT)
+
+
+@pytest.mark.parametrize("name", sorted(EXPECT))
+def test_command(name):
+    status, code, rt, steps, error = EXPECT[name]
+    out = command(name)
+    assert out.returncode == status, out.stdout + out.stderr
+    assert "Traceback" not in out.stderr
+    assert not re.search(r"^code\s*=", out.stdout, re.M) or status == 0
+    if status == 0:
+        first, *rest = out.stdout.splitlines()
+        assert first == f"code = {code}"
+        assert rest[0] == f"production trim: ACCEPT, code {code}"
+        assert f"result: code {code}, {rt:.6g} kOhm" in out.stdout
+        assert out.stderr == ""
+    elif status == 1:
+        assert out.stdout.startswith("production trim: REJECT")
+        assert f"error: {error}: " in out.stdout
+        assert f"part rejected, no code: {error}: " in out.stderr
+    else:
+        assert out.stdout == ""
+        assert "cannot" in out.stderr and f"{name}.toml" in out.stderr
+
+
+@pytest.mark.parametrize("name", [n for n, e in EXPECT.items() if e[0] != 2])
+def test_file_through_the_function(name):
+    """The command's lookup, through production_trim: the same code, steps and error."""
+    status, code, rt, steps, error = EXPECT[name]
+    meas = read_measurements(CASES / f"{name}.toml")
+    table = meas.pop("measured")
+    got, report = production_trim(lambda c: table[c], **meas)
+    assert got == code
+    assert [c for c, _ in report.steps] == steps
+    assert report.error_type == error
+    if code is not None:
+        assert report.rt_kohm == pytest.approx(rt, rel=1e-9)
+
+
+def test_missing_code_is_a_clear_measurement_failure():
+    out = command("missing_code")
+    assert "measurement at code 11 failed" in out.stderr
+    assert "holds no measured |Z_T| for code 11" in out.stderr
+
+
+@pytest.mark.parametrize("name", ["malformed", "unknown_key", "bad_value"])
+def test_unreadable_files_raise_badfile(name):
+    with pytest.raises(BadFile):
+        read_measurements(CASES / f"{name}.toml")
+
+
+def test_missing_file_exits_2(tmp_path):
+    out = subprocess.run([sys.executable, "-m", "trim.production", str(tmp_path / "none.toml")],
+                         cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert out.returncode == 2 and out.stdout == "" and "cannot read" in out.stderr
+
+
+# ---- the function with a tester's callable -----------------------------------------------------
+
+def test_nominal_part_defaults_from_constants():
+    measure = model(5.0378)
+    code, report = production_trim(measure)
+    assert isinstance(report, TrimReport) and report.accepted
+    assert (report.target_kohm, report.k, report.alpha, report.tol) == (constants.TARGET_KOHM, K, ALPHA, 0.025)
+    assert code == 8 and type(code) is int
+    assert report.steps == [(8, 5.0378), (7, pytest.approx(4.918941, rel=1e-6))]
+    assert measure.calls == [8, 7]
+    assert report.r_mid_kohm == 5.0378 and report.rt_kohm == 5.0378
+    assert report.solved_code == pytest.approx(7.681976, abs=1e-6) and report.predicted_code == 8
+    assert report.window_kohm == pytest.approx((4.291279, 6.163307), rel=1e-6)
+    assert report.error_kind is None and report.message == ""
+
+
+@pytest.mark.parametrize("r_mid, code, rt", [(4.5251, 12, 4.952150), (5.5368, 4, 5.014272),
+                                             (4.8703, 9, 4.985207), (5.0816, 7, 4.961708)])
+def test_model_parts(r_mid, code, rt):
+    """R_mid of fast_cold, slow_hot and two mismatch samples of the last signoff run, on the model."""
+    got, report = production_trim(model(r_mid))
+    assert got == code and report.rt_kohm == pytest.approx(rt, rel=1e-6)
+    assert abs(report.rt_kohm / 5.0 - 1) <= 0.025
+
+
+@pytest.mark.parametrize("edge", [0, 1])
+def test_just_outside_the_window_gets_no_code(edge):
+    r_mid = window(5.0, K, ALPHA)[edge] * (1 + (1e-6 if edge else -1e-6))
+    measure = model(r_mid)
+    code, report = production_trim(measure)
+    assert code is None and not report.accepted
+    assert report.error_kind == "out of window" and report.error_type == "OutOfWindow"
+    assert measure.calls == [8] and report.predicted_code is None and report.rt_kohm is None
+
+
+def test_out_of_tolerance_gets_no_code():
+    code, report = production_trim(model(4.6, alpha=0.9))
+    assert code is None and report.error_kind == "out of tolerance"
+    assert [c for c, _ in report.steps] == [8, 12, 13] and report.predicted_code == 12
+
+
+@pytest.mark.parametrize("bad", [RuntimeError("tester: no contact"), math.nan, math.inf, -5.0, 0.0, None])
+def test_failed_measurement_gets_no_code(bad):
+    def measure(code):
+        if code == 7:
+            if isinstance(bad, Exception):
+                raise bad
+            return bad
+        return 5.0378
+    code, report = production_trim(measure)
+    assert code is None and report.error_kind == "measurement failed"
+    assert report.steps == [(8, 5.0378)] and "code 7" in report.message
+    assert "error: MeasurementFailed: measurement at code 7" in report.text()
+
+
+def test_predicted_code_is_the_one_measured_after_mid():
+    lo, hi = window(5.0, K, ALPHA)
+    for i in range(101):
+        r_mid = lo + (hi - lo) * i / 100
+        code, report = production_trim(model(r_mid))
+        assert code is not None
+        if report.predicted_code != 8:
+            assert report.steps[1][0] == report.predicted_code
+        assert abs(code - report.predicted_code) <= 1
+
+
+def test_report_text():
+    _, ok = production_trim(model(5.0378), part="lot 7 die 12")
+    text = ok.text()
+    assert text.splitlines()[0] == "production trim: ACCEPT, code 8"
+    assert "part: lot 7 die 12" in text and "R_mid window: 4.29128 to 6.16331 kOhm" in text
+    assert "steps (code: kOhm): 8: 5.0378, 7: 4.91894" in text
+    assert str(ok) == text
+    assert not FIGURE_LINE.search(text), "the trim bench prints the report: no `name = number` lines"
+    _, bad = production_trim(model(6.5))
+    assert bad.text().splitlines()[0] == "production trim: REJECT (out of window), no code"
+    assert "no code" in bad.text() and "result:" not in bad.text()
+
+
+@pytest.mark.parametrize("kwargs", [{"alpha": 1.0}, {"k": -40.0}, {"target": 0.0}, {"tol": -0.01}])
+def test_bad_arguments_raise(kwargs):
+    with pytest.raises(ValueError):
+        production_trim(lambda code: 5.0, **kwargs)
+
+
+def test_trim_bench_calls_the_production_entry_point():
+    text = (ROOT / "benches" / "trim_run.py").read_text()
+    assert "production_trim(" in text and re.search(r"^from trim\.production import production_trim", text, re.M)
+    assert not re.search(r"(?<!production_)trim\(", text), "the bench calls the procedure only through production_trim"
