@@ -8,7 +8,7 @@ CONFIGS := signoff/jortia.toml $(DRAWN:%=signoff/%.toml)
 # signoff runs the command benches with the python3 on PATH: the environment's.
 SIGNOFF := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff
 
-.PHONY: venv sim layout extract test schematic recovery constants results clean
+.PHONY: venv sim layout extract test schematic recovery constants results datasheet datasheet-curves clean
 
 # The packages the project imports: numpy, scipy, matplotlib, pytest.
 venv: $(VENV)/.installed
@@ -58,6 +58,19 @@ schematic: venv
 results: venv
 	$(PYTHON) doc/results.py $$(git rev-parse --short HEAD)
 	$(PYTHON) doc/trim_codes.py $$(git rev-parse --short HEAD)
+
+# The datasheet (doc/datasheet.md) from the last whole signoff run (build/signoff/jortia) and the
+# paragraphs of doc/datasheet_text.md. COMMIT: the commit the run was made on (default HEAD); the
+# run's input hashes must equal that commit's files, or it fails.
+COMMIT ?= $(shell git rev-parse --short HEAD)
+datasheet: venv
+	$(PYTHON) doc/datasheet.py $(COMMIT)
+
+# The datasheet's curves (not in CI, about a minute on two ngspice processes): |Z_T|, pulses, noise
+# (transistors and model) on the drawn core extracted; writes doc/ds_*.png and .csv; refuses
+# uncommitted circuits/, benches/ and layout/.
+datasheet-curves: venv extract
+	$(PYTHON) doc/curves.py
 
 clean:
 	rm -rf build .pytest_cache tests/__pycache__ tests/after_signoff/__pycache__ trim/__pycache__ benches/__pycache__

@@ -1,0 +1,170 @@
+# jortia datasheet
+
+Capacitive-feedback transimpedance amplifier, hard macro, IHP SG13G2.
+
+## What jortia is
+
+jortia is the photodiode front end of an automotive LIDAR receiver: a capacitive-feedback
+transimpedance amplifier (CF-TIA) drawn as a hard macro on IHP SG13G2 (sg13_hv MOS, rppd resistors,
+cap_cmim capacitors). The photocurrent flows into IN; OUT drives the ADC's sampling capacitor. C1
+senses the voltage across C2 and returns a proportional current to the input, so the gain is
+Z_T = A_f (1 + C1/C2) R2 with no feedback resistor. A 4-bit binary code on C1 (pins TRIM3..0, set
+by the SoC's fuses) trims |Z_T| at 10 MHz to 5.0 kOhm; the trim procedure is part of the product
+(trim/procedure.py). The input stage, the second stage and the C1/C2 array are drawn
+(layout/draw.py); bias, servo, follower and clamp are schematic in this release.
+
+## Features
+
+- Trimmed transimpedance at 10 MHz: {{row transimpedance min}} to {{row transimpedance max}} kOhm over
+  three process corners, 3.0 to 3.6 V and -40 to 125 C (row transimpedance; limit 4.75 to 5.25), and
+  {{row transimpedance_mc min}} to {{row transimpedance_mc max}} kOhm over 16 mismatch samples (row
+  transimpedance_mc).
+- -3 dB bandwidth with the 0.5 pF photodiode: at least {{row bandwidth min}} MHz at every corner (row
+  bandwidth, limit 150 MHz).
+- Input-referred noise at 50 MHz: {{row noise worst}} pA/rtHz at slow_hot (row noise, limit 4).
+- Idle power {{row power typ}} mW at tt, 3.3 V (row power, limit 25 mW).
+- Feedback loop phase margin at least {{row phase_margin min}} deg, DC servo loop at least
+  {{row phase_margin_servo min}} deg, at every corner (rows phase_margin, phase_margin_servo).
+- PI servo on the input bias: recovers from 1 uA ambient steps and one 800 uA, 5 ns return
+  (rows ambient_step, overload_recovery); input clamp for 1 mA (rows input_clamp, input_clamp_low).
+- Start-up within {{row startup max}} us of VDD and IREF at every corner (row startup, limit 500 us).
+
+## Ports
+
+Top cell `jortia`, pins in SPICE order `IN OUT IREF TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS`
+(circuits/jortia.sp). Figures: the run's bench logs, over the five corners.
+
+| pin | what | range and source |
+|---|---|---|
+| IN | photocurrent input; current flows into IN (photodiode anode on IN) | DC at rest {{figrange clamp.vin_rest_v}} V (clamp bench, `vin_rest_v`); the clamp draws {{figrange clamp.clamp_rest_na}} nA and adds {{figrange clamp.clamp_cap_ff}} fF at rest (`clamp_rest_na`, `clamp_cap_ff`) |
+| OUT | output to the ADC's 1 pF sampling load | idle DC {{figrange power.out_dc_v}} V (power bench, `out_dc_v`); an 80 uA, 5 ns pulse peaks {{row pulse_response min}} to {{row pulse_response max}} kOhm x 80 uA above it at code 8 (row pulse_response) |
+| IREF | bias reference | 50 uA into the pin (every bench's ideal source, benches/sources.inc) |
+| TRIM3..0 | trim code, binary, static; 1 = VDD adds C1 units | gates of the array's NMOS switches (tia_cfb); code 8 is mid |
+| VDD | supply | 3.0 to 3.6 V (specification); idle current {{figrange power.idd_ma}} mA (power bench, `idd_ma`) |
+| VSS | ground | 0 V |
+
+## Absolute maximum ratings
+
+The macro has no rating of its own beyond what the kit's device documentation gives for the devices
+it uses, and what the project's benches apply. The kit's figures below are from the *SG13G2 Process
+Specification* (Rev. 1.2), section named in each line; the macro's pins carry no ESD protection of
+their own (no ESD device in circuits/).
+
+| item | figure | source |
+|---|---|---|
+| Gate-source voltage, sg13_hv NMOS (L >= 0.6 um) and PMOS (L >= 0.5 um) | 3.3 V maximum at 27 C | Process Specification, 2.4 HV-NMOS, 2.5 HV-PMOS, 2.6 HV-iNMOS |
+| Drain-source breakdown, sg13_hv NMOS / PMOS (10 x 0.45 / 10 x 0.4 um) | at least 5.3 V / at least 5.3 V in magnitude (a breakdown, not a rating) | Process Specification, 2.4 (BVDSSNHV045), 2.5 (BVDSSPHV04) |
+| MIM capacitor breakdown | at least 15 V | Process Specification, 2.12 (BVMIM) |
+| rppd current density | 1.2 mA per um of width (11 years at 105 C) | Process Specification, 2.8 (IMRPPD) |
+| Metal current density (11 years at 105 C) | Metal1 1 mA/um (w > 0.36 um), Metal2 to Metal5 2 mA/um (w > 0.3 um), TopMetal1 15 mA/um, TopMetal2 16 mA/um, 0.3 mA a contact | Process Specification, 2.15 |
+| Temperature | device coefficients extracted for -40 C < T < 125 C | Process Specification, 1.2 |
+| IN, current into the pin | 1 mA for 1 us (1 ns edges) is applied: IN stays at least {{row input_clamp worst}} V below VDD (row input_clamp) and at least {{row input_clamp_low worst}} V above VSS (row input_clamp_low), and returns to within 10 mV of rest {{figmax clamp.in_settle_us}} us after the current stops at worst (clamp bench, `in_settle_us`). No larger current or longer time is run. | clamp bench |
+| IN, one strong return | 800 uA for 5 ns (4 pC) is applied: IN peaks at {{figmax overload.in_max_v}} V at worst (overload bench, `in_max_v`, tt and slow_cold) | overload bench |
+
+The supply's upper end, 3.6 V (specification), is above the kit's 3.3 V gate-source maximum at 27 C;
+whether any device of the macro sees more than 3.3 V between gate and source at VDD = 3.6 V is not
+checked by any bench of this run.
+
+## Recommended operating conditions
+
+| item | min | typ | max | source |
+|---|---|---|---|---|
+| VDD | 3.0 | 3.3 | 3.6 V | specification; signoff/corners.toml |
+| Temperature | -40 | 27 | 125 C | specification; signoff/corners.toml |
+| IREF, into the pin | | 50 uA | | benches/sources.inc |
+| Photodiode capacitance, series resistance | | 0.5 pF, 25 Ohm | | every bench (specification, How each row is measured) |
+| Load on OUT | | 1 pF | | every bench |
+| Input pulse | 0 | | 80 uA, 5 ns, 1 ns edges | rows linearity, pulse_response |
+| DC input (dark current, ambient light) | | | 5 uA | ac bench, `rt10_dc5u_kohm` |
+| Spacing of two echoes of up to 40 uA (0.2 pC each) | 100 ns | | | row echo_pair_40ua |
+| TRIM3..0 | | the code of the trim procedure, static | | trim bench |
+
+## Electrical characteristics
+
+{{electrical}}
+
+## Trim
+
+The trim procedure (trim/procedure.py, the architecture's Trim section) runs once at 27 C and
+3.3 V, through the transistors in simulation (benches/trim_run.py) or on a tester:
+
+1. measure R_mid = |Z_T(10 MHz)| at code 8;
+2. reject R_mid outside [target/s15, target/s0], where s0 and s15 are Z_T(0)/Z_T(8) and
+   Z_T(15)/Z_T(8) of the unit-ratio model Z_T(code) = A_f R2 (32 + k + (1 - alpha) code)/8: a part
+   that no code reaches is an error, never clamped;
+3. solve the model for the code that gives the target, round it, measure there;
+4. measure the one neighbour on the side of the target and keep it if it is nearer;
+5. reject a result more than 2.5 % from the target.
+
+The constants at commit {{commit}} (trim/constants.py, generated by trim/characterise.py from the
+extracted core at tt): target {{const TARGET_KOHM}} kOhm, k = {{const K}}, alpha = {{const ALPHA}}.
+The code is then held over supply and temperature (rows transimpedance and transimpedance_mc).
+
+Codes of the run, from its trim logs:
+
+{{trim_codes}}
+
+## Application notes
+
+**Photodiode.** Every row is measured with a 0.5 pF photodiode in series with 25 Ohm (specification,
+How each row is measured). The feedback factor is C2/(C2 + C_in) with C_in including the
+photodiode (architecture, Stability), so a larger photodiode lowers the loop's crossover: bandwidth
+and phase margin hold for 0.5 pF only (rows bandwidth, phase_margin); no other value is run.
+
+**ADC load.** OUT is a source follower (gain A_f = {{fig ac.af_10mhz tt}} at 10 MHz, tt; ac bench
+`af_10mhz`) loaded by 1 pF in every bench. Its idle level is {{figrange power.out_dc_v}} V over the
+corners (power bench) and a full-scale 80 uA pulse adds about 0.4 to 0.5 V (row pulse_response);
+the ADC's input range must hold both. No other load is run.
+
+**Ambient light.** A PI servo on the input bias takes the DC input current. With 5 uA of DC input,
+|Z_T| at 10 MHz is {{fig ac.rt10_dc5u_kohm tt}} kOhm against {{fig ac.rt10_kohm tt}} kOhm without it
+(tt, ac bench `rt10_dc5u_kohm`, `rt10_kohm`); the -5 uA side of the architecture's +-5 uA range is not
+run by any bench. After each edge of a 1 uA step (1 us edges), a 40 uA probe's gain is within
+{{row ambient_step worst}} % of its gain at rest 20 us later (row ambient_step, limit 2 %, worst at
+{{row ambient_step where}}); the recovery curves below show it against the delay.
+
+**Echo spacing.** Two 40 uA, 5 ns echoes 100 ns apart: the second peak is within
+{{row echo_pair_40ua worst}} % of the first (row echo_pair_40ua, slow_cold, limit 2 %). Two full-scale
+(80 uA) echoes 100 ns apart are not held: {{row echo_pair_80ua worst}} % (row echo_pair_80ua, limit 2 %,
+open), because VS2 has not recovered from the first pulse ({{fig echo.vs2_pre80_v slow_cold}} V below
+its rest when the second starts, echo bench `vs2_pre80_v`). The charge that holds at 100 ns spacing
+is 0.2 pC an echo. One 800 uA, 5 ns return (4 pC) leaves the probe's gain within
+{{row overload_recovery worst}} % after 10 us (row overload_recovery, limit 2 %).
+
+**Start-up.** After VDD and IREF reach their final values, VS2 settles within 10 mV in at most
+{{row startup max}} us (row startup, worst at {{row startup where}}, limit 500 us; VDD ramps of 1 us and
+1 ms, IREF 20 us late). No enable pin: the part runs whenever VDD and IREF are present.
+
+## Curves
+
+{{figure ds_gain}}
+
+|Z_T| against frequency. Left: codes 0, 8 and 15 at tt; right: code 8 (untrimmed) at the five
+corners. The 10 MHz trim point (dotted) lies inside the capacitive-feedback band (row cf_band); the
+rise below 1 MHz is where the servo's path meets the C2 path (notes/failures.md F1, F14).
+
+{{figure ds_pulse}}
+
+v(OUT) for 5 ns pulses of 20, 40, 60 and 80 uA at tt and slow_cold, each from rest, at the trim
+code of the corner's process.
+
+{{figure ds_noise}}
+
+Input-referred noise density from .noise, code 8, at tt and slow_hot (the corner of row noise).
+
+{{figure recovery}}
+
+The 40 uA probe's gain error against the delay after each edge of a 1 uA ambient step and after one
+800 uA, 5 ns return, at tt and slow_cold, code 8.
+
+{{figure tia_input}}
+
+{{figure tia_gain2}}
+
+{{figure tia_cfb}}
+
+The drawn core: input stage, second stage, and the common-centroid C1/C2 array.
+
+## The run
+
+{{run}}
