@@ -30,8 +30,16 @@ layout:
 extract: layout
 	for c in $(DRAWN); do signoff extract signoff/$$c.toml $$c || exit 1; done
 
+# The Verilog-A model compiled by OpenVAF (build/model/jortia.osdi), which the model bench loads;
+# for a generic CPU, so that the .osdi runs on any host.
+.PHONY: model
+model: build/model/jortia.osdi
+build/model/jortia.osdi: model/jortia.va
+	mkdir -p build/model
+	openvaf --target_cpu generic model/jortia.va -o $@
+
 # Unit tests, then signoff on every configuration, then the checks on signoff's simulation logs.
-test: venv extract
+test: venv extract model
 	$(PYTHON) -m pytest -q tests --ignore=tests/after_signoff
 	for c in $(CONFIGS); do $(SIGNOFF) run $$c || exit 1; done
 	$(PYTHON) -m pytest -q tests/after_signoff

@@ -1,4 +1,4 @@
-* jortia ac: |Z_T| = |v(OUT)/i(IPD)| with the 0.5 pF photodiode model, 10 kHz to 2 GHz.
+* jortia ac: |Z_T| = |v(OUT)/i(IPD)| with the 0.5 pF photodiode model, 10 kHz to 1 GHz.
 * Prints: rt10_kohm (code 8, 10 MHz); cf_low_mhz (code 8: scanning down from 10 MHz, the first
 * frequency where |Z_T| leaves +-1 dB of its 10 MHz value); bw_mhz (-3 dB above 10 MHz relative
 * to the 10 MHz value, lowest of codes 0, 8, 15); rt10_c0_kohm, rt10_c15_kohm; lf_peak_db and
@@ -7,7 +7,8 @@
 .include ../circuits/jortia.sp
 .include fixture.inc
 .control
-* 40 points a decade from 10 kHz: index 120 is 10 MHz exactly.
+* 40 points a decade from 10 kHz to 1 GHz (whole decades: ngspice stretches the step so that the
+* stop lands on a point, and to 2 GHz index 120 fell at 10.013 MHz): index 120 is 10 MHz exactly.
 foreach c 0 15 8
   let cc = $c
   alter @vt0[dc] = (floor(cc/1) - 2*floor(cc/2))*@vdd[dc]
@@ -15,7 +16,7 @@ foreach c 0 15 8
   alter @vt2[dc] = (floor(cc/4) - 2*floor(cc/8))*@vdd[dc]
   alter @vt3[dc] = (floor(cc/8) - 2*floor(cc/16))*@vdd[dc]
   op
-  ac dec 40 10k 2g
+  ac dec 40 10k 1g
   let zt = mag(v(out))
   let z10 = zt[120]
   let ztn = zt/z10

@@ -1,0 +1,193 @@
+// jortia: Verilog-A macro-model of the capacitive-feedback TIA (OpenVAF, continuous time only).
+// Small-signal about the operating point of one corner: benches/model_run.py takes every parameter
+// from block simulations of the transistors at that corner and writes them as a .model card; the
+// defaults below are near tt. Ports as the top cell `jortia`, so that the model sits in the bench
+// fixture in place of the transistors and the same .ac and .noise run on it.
+//
+// Gain. The loop: IN -> M1 (gm1 into X: r_x, C_X + R_CX, the cascode pole) -> M2 follows X onto VS2
+// -> C2 back to IN, C1 (through R_z) to VSS; M2 carries the current of C1 and C2 into R2 at OUT1;
+// the follower gives A_f = gm6/g_of at OUT. In band the structure gives
+//     Z_T = A_f * (1 + C1/C2) * R2 = A_f * R2 * (32 + k + (1 - alpha)*code)/8,
+// its closed-loop poles come from the loop (beta = C2/(C2 + C_in + C_PD)), and the DC path
+// (Rbias1 to VB1, VB1 driven by the PI servo from VS2) gives the low-frequency zero.
+// Noise (input-referred terms of "On Noise Modeling of Capacitive Feedback Transimpedance Amplifiers
+// in CMOS", section 2, each placed where its device sits so that the loop shapes it):
+//     Rbias1 thermal 4kT/Rbias1 at IN (directly input-referred);
+//     R2 thermal 4kT/R2 at OUT1, referred through Z_T (4kT*R2/|Z_T|^2);
+//     M1 thermal and flicker as a gate voltage, referred through Z_IN,eff (C_T,eff = C_in + C2 + C_PD);
+//     M5 flicker and thermal at VS2, referred through G_M5 = R2/Z_T = 1/(1 + C1/C2);
+// and the terms this design shows are not negligible: the follower at OUT, R_z and the C1 switches,
+// M2, and the DC path (the servo's current noise at VB1).
+`include "constants.vams"
+`include "disciplines.vams"
+
+module jortia(IN, OUT, IREF, TRIM0, TRIM1, TRIM2, TRIM3, VDD, VSS);
+    inout IN, OUT, IREF, TRIM0, TRIM1, TRIM2, TRIM3, VDD, VSS;
+    electrical IN, OUT, IREF, TRIM0, TRIM1, TRIM2, TRIM3, VDD, VSS;
+    // x: M1's drain; cx: C_X's lead node; g1: gm1's cascode pole; ng: M1's gate-referred noise;
+    // vs2, out1, c1t, vsd, vsl: the second stage, C1's node behind R_z, the cascode's branches;
+    // vb1, sf, ni, np: the DC path; bx, bs, bo: the bias lines' noise at X, VS2 and OUT.
+    electrical x, cx, g1, ng, vs2, out1, c1t, vsd, vsl, vb1, sf, ni, np, bx, bs, bo;
+
+    // Operating point of the top at the corner (DC levels; the model is linear about them).
+    parameter real v_in0 = 0.8;           // V, DC of IN
+    parameter real v_out0 = 0.45;         // V, DC of OUT
+    parameter real r_iref = 32e3;         // Ohm, IREF pin: V(IREF)/50 uA
+    parameter real i_vdd = 3.2e-3;        // A, VDD pin current besides IREF's
+    // Input stage (tia_input, with the clamp on IN).
+    parameter real gm1 = 10e-3;           // S, M1 at low frequency
+    parameter real f_gm1 = 2e9;           // Hz, pole of gm1 (M1C's source node)
+    parameter real r_x = 14e3;            // Ohm, X to AC ground: A0 = gm1*r_x
+    parameter real c_x = 3.5e-12;         // F, C_X (dominant pole)
+    parameter real r_cx = 110;            // Ohm, R_CX in series with C_X (lead zero)
+    parameter real c_xp = 0.3e-12;        // F, other capacitance at X
+    parameter real c_f = 0.0;             // F, IN to X
+    parameter real c_in = 0.8e-12;        // F, IN to AC ground (M1, clamp, wiring, C2's top plate)
+    parameter real rbias1 = 20e3;         // Ohm, Rbias1 (IN to VB1)
+    // Second stage (tia_gain2).
+    parameter real gm2 = 10e-3;           // S, M2
+    parameter real gds2 = 0.1e-3;         // S, M2 drain to source
+    parameter real cgs2 = 0.5e-12;        // F, X to VS2
+    parameter real cgd2 = 0.07e-12;       // F, X to OUT1
+    parameter real c_t2 = -0.2e-12;       // F, M2's transcapacitance (charge model not reciprocal)
+    parameter real c_so2 = 0.16e-12;      // F, VS2 to OUT1
+    parameter real gm5 = 10e-3;           // S, M5 (for its noise)
+    parameter real go5 = 2e-6;            // S, M5 + M5C output conductance at VS2
+    parameter real c_vs2 = 0.3e-12;       // F, VS2 to AC ground outside C1 (junctions, C2's bottom plate)
+    parameter real c_vsd = 0.2e-12;       // F, the cascode's excess-phase branch at VS2 ...
+    parameter real r_vsd = -2e3;          // Ohm, ... through r_vsd (negative: conductance falls with f)
+    parameter real c_vsl = 17e-12;        // F, M5C's RC-filtered gate line seen at VS2 below 0.1 MHz ...
+    parameter real r_vsl = 150e3;         // Ohm, ... through r_vsl
+    parameter real r2 = 1e3;              // Ohm, R2
+    parameter real c_o1 = 0.6e-12;        // F, OUT1 to AC ground (M2's drain, R2, M6's gate-drain)
+    // Feedback network (tia_cfb): C1 = Cu*(24 + k1 + (1 - alpha)*code), Cu = C2/8, behind R_z.
+    parameter real c2 = 1e-12;            // F, C2 (8 Cu)
+    parameter real k1 = 0.0;              // units, the array's own C1 beyond 24 Cu at code 0
+    parameter real alpha = 0.01;          // the off-state residual of a switched unit
+    parameter real r_z = 75;              // Ohm, R_z and the switches
+    // Follower (tia_follower), loaded by the fixture's 1 pF at OUT.
+    parameter real gm6 = 7e-3;            // S, M6 (OUT1 to OUT transadmittance)
+    parameter real g_of = 7.2e-3;         // S, output conductance at OUT: A_f = gm6/g_of
+    parameter real cgs6 = 1.4e-12;        // F, OUT1 to OUT
+    parameter real c_t6 = 0.6e-12;        // F, M6's transcapacitance (gm6's excess phase)
+    parameter real c_of = 0.4e-12;        // F, OUT to AC ground (M7C, the isolated well)
+    // DC path (tia_servo): VS2 sensed through r_sense and c_sense; VB1 = v_in0 + H(s)*V(sense)
+    // behind g_vb1 and C_VB1, H(s) = (kp + ki/(s + w0))*(1 + s/(2 pi f_piz))/(1 + s/(2 pi f_pi)).
+    parameter real r_sense = 250e3;       // Ohm, sense resistor from VS2
+    parameter real c_sense = 0.45e-12;    // F, sense capacitor (to VDD, an AC ground)
+    parameter real g_vb1 = 0.15e-3;       // S, the follower MBF at VB1
+    parameter real c_vb1 = 10e-12;        // F, C_VB1
+    parameter real kp = 0.025;            // V/V, proportional term
+    parameter real ki = 2e4;              // V/V/s, integral term
+    parameter real w0 = 1.0;              // rad/s, the integrator's leak (finite DC gain)
+    parameter real f_pi = 0.9e6;          // Hz, the PI's own pole (the follower's gate node) ...
+    parameter real f_piz = 2.4e6;         // Hz, ... and zero
+    // Noise: factors against 4kT (from the blocks' .noise at 50 MHz) and flicker coefficients.
+    parameter real nf_rb1 = 1.0;          // Rbias1's noise against 4kT/Rbias1
+    parameter real gamma1 = 1.0;          // M1 and its load at X, gate-referred: 4kT*gamma1/gm1
+    parameter real kf1 = 0.0;             // V^2, M1 flicker: kf1/f at the gate
+    parameter real gamma5 = 0.8;          // M5, M5C and their gate lines at VS2: 4kT*gamma5*gm5
+    parameter real kf5 = 0.0;             // A^2, M5 flicker at VS2: kf5/f
+    parameter real gamma2 = 0.7;          // M2: 4kT*gamma2*gm2
+    parameter real nf_r2 = 1.0;           // R2's noise against 4kT/R2
+    parameter real nf_rz = 1.0;           // R_z and the on switches against 4kT/R_z
+    parameter real gamma6 = 1.0;          // follower at OUT: 4kT*gamma6*gm6
+    parameter real kf6 = 0.0;             // A^2, follower flicker at OUT: kf6/f
+    parameter real in_vb1 = 0.0;          // A^2/Hz, the servo's noise at VB1 (white, its 50 MHz level)
+    // The RC-filtered bias lines, as current noise (nb_w + nb_kf/f)/(1 + (f/nb_f)^2) at X, VS2, OUT.
+    parameter real nb_w_x = 0.0, nb_kf_x = 0.0, nb_f_x = 1e5;
+    parameter real nb_w_vs2 = 0.0, nb_kf_vs2 = 0.0, nb_f_vs2 = 1e5;
+    parameter real nb_w_out = 0.0, nb_kf_out = 0.0, nb_f_out = 1e5;
+
+    real kt4, code, cu, c1;
+
+    analog begin
+        kt4 = 4.0 * `P_K * $temperature;
+        // Trim code from the pins: 1 = above VDD/2.
+        code = (V(TRIM0, VSS) > 0.5 * V(VDD, VSS) ? 1 : 0) + (V(TRIM1, VSS) > 0.5 * V(VDD, VSS) ? 2 : 0)
+             + (V(TRIM2, VSS) > 0.5 * V(VDD, VSS) ? 4 : 0) + (V(TRIM3, VSS) > 0.5 * V(VDD, VSS) ? 8 : 0);
+        cu = c2 / 8.0;
+        // 1 + C1/C2 = (32 + k + (1 - alpha)*code)/8, with k = k1 + c_vs2/Cu.
+        c1 = cu * (24.0 + k1 + (1.0 - alpha) * code);
+
+        // Pins: supply current and the IREF diode stack as seen from the pin.
+        I(VDD, VSS) <+ i_vdd;
+        I(IREF, VSS) <+ V(IREF, VSS) / r_iref;
+
+        // IN: C_in; Rbias1 to VB1 with its thermal noise 4kT/Rbias1 (term 1).
+        I(IN, VSS) <+ c_in * ddt(V(IN, VSS));
+        I(IN, vb1) <+ V(IN, vb1) / rbias1;
+        I(IN, vb1) <+ white_noise(nf_rb1 * kt4 / rbias1, "rbias1");
+
+        // DC path: the sense RC on VS2 (r_sense, c_sense); integrator V(ni) = ki*V(sf)/(s + w0);
+        // the PI's pole and zero V(np) = (kp*V(sf) + V(ni))*(1 + s/wz)/(1 + s/wp); VB1 follows v_in0 + V(np)
+        // through g_vb1, loaded by C_VB1; the servo's noise at VB1.
+        I(vs2, sf) <+ V(vs2, sf) / r_sense;
+        I(sf, VSS) <+ c_sense * ddt(V(sf, VSS));
+        I(ni, VSS) <+ ddt(V(ni, VSS)) + w0 * V(ni, VSS) - ki * V(sf, VSS);
+        I(np, VSS) <+ V(np, VSS) + ddt(V(np, VSS)) / (2.0 * `M_PI * f_pi)
+                     - (kp * V(sf, VSS) + V(ni, VSS))
+                     - ddt(kp * V(sf, VSS) + V(ni, VSS)) / (2.0 * `M_PI * f_piz);
+        I(vb1, VSS) <+ g_vb1 * (V(vb1, VSS) - v_in0 - V(np, VSS));
+        I(vb1, VSS) <+ c_vb1 * ddt(V(vb1, VSS));
+        I(vb1, VSS) <+ white_noise(in_vb1, "dc_path");
+
+        // M1's gate-referred noise V(ng): thermal 4kT*gamma1/gm1 and flicker kf1/f (terms 3 and 4).
+        I(ng, VSS) <+ V(ng, VSS);
+        I(ng, VSS) <+ white_noise(kt4 * gamma1 / gm1, "m1_thermal");
+        I(ng, VSS) <+ flicker_noise(kf1, 1.0, "m1_flicker");
+        // gm1 with the cascode pole: V(g1) = (V(IN) - v_in0 + V(ng))/(1 + s/(2 pi f_gm1)).
+        I(g1, VSS) <+ V(g1, VSS) - (V(IN, VSS) - v_in0 + V(ng, VSS))
+                     + ddt(V(g1, VSS)) / (2.0 * `M_PI * f_gm1);
+        // X: M1 draws gm1*v_gs; r_x (A0 = gm1*r_x); C_X through R_CX; c_xp; IN to X.
+        I(x, VSS) <+ gm1 * V(g1, VSS);
+        I(x, VSS) <+ V(x, VSS) / r_x + c_xp * ddt(V(x, VSS));
+        I(x, cx) <+ V(x, cx) / r_cx;
+        I(cx, VSS) <+ c_x * ddt(V(cx, VSS));
+        I(IN, x) <+ c_f * ddt(V(IN, x));
+
+        // M2: PMOS follower, source VS2, gate X, drain OUT1; its channel noise 4kT*gamma2*gm2.
+        I(vs2, out1) <+ gm2 * V(vs2, x) + c_t2 * ddt(V(vs2, x)) + gds2 * V(vs2, out1);
+        I(vs2, out1) <+ c_so2 * ddt(V(vs2, out1));
+        I(vs2, out1) <+ white_noise(kt4 * gamma2 * gm2, "m2");
+        I(x, vs2) <+ cgs2 * ddt(V(x, vs2));
+        I(x, out1) <+ cgd2 * ddt(V(x, out1));
+        // VS2: M5 + M5C (go5) and their noise, 4kT*gamma5*gm5 + kf5/f (term 5, and M5's thermal).
+        I(vs2, VSS) <+ go5 * V(vs2, VSS) + c_vs2 * ddt(V(vs2, VSS));
+        I(vs2, vsd) <+ V(vs2, vsd) / r_vsd;
+        I(vsd, VSS) <+ c_vsd * ddt(V(vsd, VSS));
+        I(vs2, vsl) <+ V(vs2, vsl) / r_vsl;
+        // (1 pS from vsl to VSS, as the project's rshunt: without it this node upset the
+        // operating point in ngspice 45, and Z_T came out wrong.)
+        I(vsl, VSS) <+ c_vsl * ddt(V(vsl, VSS)) + 1e-12 * V(vsl, VSS);
+        I(vs2, VSS) <+ white_noise(kt4 * gamma5 * gm5, "m5_thermal");
+        I(vs2, VSS) <+ flicker_noise(kf5, 1.0, "m5_flicker");
+        // C2 from VS2 to IN; C1 through R_z (with the switches' noise) to VSS.
+        I(IN, vs2) <+ c2 * ddt(V(IN, vs2));
+        I(vs2, c1t) <+ V(vs2, c1t) / r_z;
+        I(vs2, c1t) <+ white_noise(nf_rz * kt4 / r_z, "rz_switch");
+        I(c1t, VSS) <+ c1 * ddt(V(c1t, VSS));
+        // OUT1: R2 and its thermal noise 4kT/R2 (term 2), c_o1.
+        I(out1, VSS) <+ V(out1, VSS) / r2 + c_o1 * ddt(V(out1, VSS));
+        I(out1, VSS) <+ white_noise(nf_r2 * kt4 / r2, "r2");
+
+        // Follower: OUT = v_out0 + A_f*V(out1) behind g_of (A_f = gm6/g_of); its noise at OUT.
+        I(out1, OUT) <+ cgs6 * ddt(V(out1, OUT));
+        I(OUT, VSS) <+ g_of * (V(OUT, VSS) - v_out0) - gm6 * V(out1, VSS) + c_t6 * ddt(V(out1, VSS));
+        I(OUT, VSS) <+ c_of * ddt(V(OUT, VSS));
+        I(OUT, VSS) <+ white_noise(kt4 * gamma6 * gm6, "follower");
+        I(OUT, VSS) <+ flicker_noise(kf6, 1.0, "follower_flicker");
+
+        // Bias lines: their noise currents, (nb_w + nb_kf/f) on a 1 Ohm node low-passed at nb_f by the
+        // lines' RC filters, injected 1 S into X (VBPX, VBNC1), VS2 (VBP, VBPC) and OUT (VBN, VBNC).
+        I(bx, VSS) <+ V(bx, VSS) + ddt(V(bx, VSS)) / (2.0 * `M_PI * nb_f_x);
+        I(bx, VSS) <+ white_noise(nb_w_x, "bias_x") + flicker_noise(nb_kf_x, 1.0, "bias_x_flicker");
+        I(bs, VSS) <+ V(bs, VSS) + ddt(V(bs, VSS)) / (2.0 * `M_PI * nb_f_vs2);
+        I(bs, VSS) <+ white_noise(nb_w_vs2, "bias_vs2") + flicker_noise(nb_kf_vs2, 1.0, "bias_vs2_flicker");
+        I(bo, VSS) <+ V(bo, VSS) + ddt(V(bo, VSS)) / (2.0 * `M_PI * nb_f_out);
+        I(bo, VSS) <+ white_noise(nb_w_out, "bias_out") + flicker_noise(nb_kf_out, 1.0, "bias_out_flicker");
+        I(x, VSS) <+ V(bx, VSS);
+        I(vs2, VSS) <+ V(bs, VSS);
+        I(OUT, VSS) <+ V(bo, VSS);
+    end
+endmodule

@@ -61,9 +61,11 @@ their own (no ESD device in circuits/).
 | IN, current into the pin | 1 mA for 1 us (1 ns edges) is applied: IN stays at least {{row input_clamp worst}} V below VDD (row input_clamp) and at least {{row input_clamp_low worst}} V above VSS (row input_clamp_low), and returns to within 10 mV of rest {{figmax clamp.in_settle_us}} us after the current stops at worst (clamp bench, `in_settle_us`). No larger current or longer time is run. | clamp bench |
 | IN, one strong return | 800 uA for 5 ns (4 pC) is applied: IN peaks at {{figmax overload.in_max_v}} V at worst (overload bench, `in_max_v`, tt and slow_cold) | overload bench |
 
-The supply's upper end, 3.6 V (specification), is above the kit's 3.3 V gate-source maximum at 27 C;
-whether any device of the macro sees more than 3.3 V between gate and source at VDD = 3.6 V is not
-checked by any bench of this run.
+The supply's upper end, 3.6 V (specification), is above the kit's 3.3 V gate-source maximum at 27 C.
+By the netlist, the trim switches of tia_cfb whose bit is set have their gate on TRIM (= VDD) and
+their source on VSS: at VDD = 3.6 V they see 3.6 V gate to source. This release does not limit the
+switches' gate voltage (an open finding of doc/design_review.rst); no bench of the run checks the
+other devices' gate-source voltages.
 
 ## Recommended operating conditions
 

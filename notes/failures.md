@@ -91,14 +91,38 @@ or plain ngspice runs of the blocks at the time; the current figures are in READ
 - With the PI servo (F14) and the extracted core: 8.3 % (`signoff run signoff/jortia.toml` at
   1f28d25; schematic 10.0 %): the servo's crossover (~0.2 MHz) shortens VS2's recovery from ~5 us
   to ~1 us, but 100 ns is still far inside it; echo_pair_40ua 0.63 %.
+- Attempts on echo80_err_pct at slow_cold (the first is F14's PI servo, 11 -> 8.3 %; the next two
+  are F13's attempts 2 and 3, which raise VS2 at rest): MPC 6.5 um 2.7 % (cf_band fails, 2.60 MHz);
+  wider M5 and M5C 3.6 % (M2 keeps 0.15 V at the second peak). Under 2 % needs ~0.25 V more for M2 at
+  slow_cold, or VS2 back within 100 ns, which the CF band's low edge forbids (A0*C2*Rbias1).
 
 ## F13 Slow_hot compresses the 80 uA pulse
 - Symptom: lin_err_pct ~8 % at slow_hot (no row there; pulse_response holds).
 - Cause: at 125 C the saturation voltages of M5 and M5C grow by ~0.17 V and VS2 sits lower; M1C
   and M2 run short of headroom at the peak.
-- State: open; the locked linearity rows are specified at slow_cold only. The project's row
-  linearity_hot (at most 2 % at slow_hot) reads 4.9 % on the extracted core (`signoff run
-  signoff/jortia.toml` at 1f28d25; schematic 5.6 %); no attempt yet (pending).
+- Stack at rest, slow_hot (plain ngspice op, schematic): VDD - VS2 = 0.875 V = M5 0.465 (Vdsat
+  0.319) + M5C 0.410 (Vdsat 0.261); OUT1 1.29 V, M2 0.84 V. At the 80 uA peak VS2 falls 0.36 V and
+  OUT1 rises ~0.45 V: M2 keeps 0.14 V. Under 2 % needs ~0.08 V more for M2 at slow_hot. Every lever
+  takes it from a locked row's margin (psrr, cf_band, pulse_response).
+- Attempts (each on a copy of the tree at 09302b3 with the edit, core drawn by layout/draw.py and
+  extracted, `signoff sim signoff/jortia.toml BENCH --corner C --samples 0`; not kept):
+  1. VS2's set point up: the servo's replica MF 40 -> 10 um (weak inversion: VREF + n*U_T*ln 4,
+     ~0.09 V at slow_hot, less when cold). lin_err 2.56 % at slow_hot; cf_low 1.94 MHz at fast_cold
+     (limit 2; was 1.73), echo40 1.5 %. M5C nearer its edge lowers r_out at VS2.
+  2. M5's share of the stack: MPC 4.3 -> 6.5 um (VBPC up, M5 ~0.07 V nearer its edge). lin_err
+     1.15 %, echo80 2.7 %, but cf_low 2.60 MHz at fast_cold (M5 0.02 V above Vdsat): cf_band fails.
+  3. Lower saturation voltages, margins kept: M5 2400 um (with MP0, MPN, MPN1, MFI, MLIM doubled so
+     that the currents stay), M5C 1500 um, MPC 6.5 um. lin_err 1.63 % at slow_hot, and every row
+     run met: cf_low 1.85 MHz (fast_cold), psrr 31.4 dB (slow_cold; was 34.3: M5's drain junction to
+     its VDD well doubles the ripple current into N5), pulse_response 6.19 kOhm at slow_cold (limit
+     6.25; was 6.10), bandwidth 158.5 MHz (slow_hot), phase margin 71.9 deg (fast_hot), noise 2.96
+     pA/rtHz (M5 61 %), echo80 3.6 %, overload 0.52 %. The redrawn tia_gain2 failed LVS (M5C's 75
+     fingers, odd; layout/draw.py pairs them). A variant with M5C as drawn and MF 14 um gave 1.77 %,
+     psrr 31.0 dB, cf_low 1.92 MHz, pulse_response 6.14 kOhm.
+- State: open (pending, linearity_hot 4.9 %). Attempt 3 meets the row only by leaving 0.9 % on
+  pulse_response and 1.4 dB on psrr, locked rows, at corners without mismatch; the release keeps the
+  locked rows' margins. A larger headroom at 3.0 V and 125 C needs a stack with less than M5 + M5C +
+  M2 in series (not in this architecture).
 
 ## F14 The servo held VS2 only at rest (review R11, R12, R14)
 - Symptom: after a 1 uA ambient step the 40 uA probe's gain was +33 % 20 us after the edge (tt),
@@ -153,3 +177,29 @@ or plain ngspice runs of the blocks at the time; the current figures are in READ
   (FileNotFoundError on /tmp/bondpad_code_pre.py): `make layout` draws one cell at a time.
 - The planted layout fault (one C1 unit's plate on VS2) moves the array's own ratio row by one unit
   in 33 (4.13 -> 4.01, inside its bounds): only LVS catches it, as the issue asks.
+
+## F18 The Verilog-A model against the transistors (model bench)
+- First cut 34.7 % off at tt: the bias lines' RC-filtered low-frequency noise had been fitted as M5's
+  and M1's flicker, which inflated both at 50 MHz. Fix: each device's noise split by block and net
+  with noise_terms' rules, the bias lines as their own low-passed terms.
+- |Z_T| 5 % high: the servo's sense input on VS2 (250 kOhm and 0.45 pF) counted as a capacitor. Fix:
+  an RC branch.
+- Bandwidth 6 % low: the kit's charge models are not reciprocal, so M2 and M6 need a
+  transcapacitance each (c_t2 ~ -0.22 pF, c_t6 ~ +0.58 pF).
+- VS2 above ~60 MHz needs a branch with a negative resistance (the cascode's excess phase); its fit
+  is rough (up to ~50 % near 60 MHz), so the model's peaking at 150-250 MHz is 2-4 % high and its
+  bandwidth 2-3 % high.
+- A new internal node (the cascode's gate line) gave |Z_T| = 155 kOhm in ngspice 45 even with its
+  capacitance at zero; a 1 pS leak to VSS (as the project's rshunt) fixed it; cause not found.
+- gm5 read 2.0 mS at slow_hot (M5's op gm 4.7 mS): the ac source in series with M5's gate line
+  divides against the bias block's filter capacitor. Fix: gm5 = i(VS2)/v(VBP); gamma5 then reads
+  0.9 instead of 2.2, the noise unchanged.
+- State: noise_err_pct 0.8-1.2 % at the five corners, |Z_T| at 10 MHz within 0.2 %, bandwidth
+  within 2.7 % (`signoff sim signoff/jortia.toml model --corner C --samples 0`, each corner, tree at
+  a9a8e7d with the model; whole-run figures in README.md).
+
+## F19 ac bench read |Z_T| at 10.013 MHz
+- Symptom: `ac dec 40 10k 2g` puts index 120 at 10.0134 MHz, not 10 MHz: ngspice stretches the
+  step so that the stop frequency lands on a point (5.3 decades).
+- Fix: the sweep stops at 1 GHz (whole decades); index 120 is 10 MHz exactly. Effect on rt10_kohm
+  ~0.01 % (in band).
