@@ -35,12 +35,14 @@ def header(temp=27, vdd=3.3, process="tt", res="typ", cap="typ", extracted=False
             + "".join(f".include {cell_file(c, extracted)}\n" for c in CELLS))
 
 
-def run(deck: str, folder: Path) -> str:
-    """Runs a deck in folder with the kit's OSDI models loaded; raises on any failure."""
+def run(deck: str, folder: Path, osdi=()) -> str:
+    """Runs a deck in folder with the kit's OSDI models (and the files in osdi) loaded; raises on
+    any failure."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck)
     (folder / ".spiceinit").write_text(
-        "set num_threads=1\n" + "".join(f"osdi {p}\n" for p in sorted((KIT / "osdi").glob("*.osdi"))))
+        "set num_threads=1\n" + "".join(f"osdi {p}\n" for p in [*sorted((KIT / "osdi").glob("*.osdi")),
+                                                                *osdi]))
     out = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
                          env=dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2"))
     log = out.stdout + out.stderr

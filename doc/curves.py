@@ -8,9 +8,10 @@ processes at once. Not in CI (a few minutes). Writes, each PNG with a CSV beside
                     the code the trim gives the corner's process in the last whole signoff run
                     (build/signoff/jortia, its trim logs), or code 8 with --code8
   doc/ds_noise.png  input-referred noise density from 1 MHz to 200 MHz at tt and slow_hot, from
-                    .noise as benches/noise.sp takes it (default sparse solver, never KLU); the
-                    model's curve only with --model-noise FILE (a CSV: corner,freq_hz,in_pa_rthz),
-                    and then a missing or unreadable FILE fails
+                    .noise as benches/noise.sp takes it (default sparse solver, never KLU); and the
+                    model's (model/jortia.va compiled by make model) with the parameters that the
+                    model bench of the last whole signoff run wrote at each corner
+                    (build/signoff/jortia/spec/model/CORNER/model_params.txt); a missing file fails
 
 Each PNG and the first line of each CSV name the run: this script at a commit (COMMIT, default HEAD).
 Refuses to run while files under circuits/, benches/ or layout/ differ from HEAD, unless --dirty,
@@ -86,6 +87,33 @@ def sim_noise(name, corner):
     if "Using SPARSE" not in log or "KLU" in log:
         raise RuntimeError(f"noise at {name}: the log does not show the default sparse solver")
     return np.loadtxt(folder / "in.txt", skiprows=1)
+
+
+OSDI = ROOT / "build" / "model" / "jortia.osdi"
+
+
+def sim_model_noise(name, corner, params: Path):
+    """The model's input-referred noise density (A/rtHz), as sim_noise, with the parameters of the
+    model bench at this corner: the compiled model in the fixture in place of the transistors."""
+    if not OSDI.exists():
+        raise FileNotFoundError(f"{OSDI}: run make model")
+    if not params.exists():
+        raise FileNotFoundError(f"{params}: the model bench's parameters at {name} are missing")
+    card = [".model jortia_model jortia"]
+    for line in params.read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            key, value = (s.strip() for s in line.split("=", 1))
+            card.append(f"+ {key}={float(value)!r}")
+    folder = WORK / f"model_noise_{name}"
+    lines = [f".temp {corner['temp']}", f".param vdd={corner['vdd']}", ".option method=gear reltol=1e-4",
+             *card, ".subckt jortia IN OUT IREF TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS",
+             "NDUT IN OUT IREF TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS jortia_model", ".ends jortia", FIXTURE,
+             ".control", "op", "noise v(out) ipd dec 20 1meg 200meg 1", "setplot noise1",
+             "set wr_singlescale", "set wr_vecnames", f"wrdata {folder}/in.txt inoise_spectrum", ".endc",
+             ".end"]
+    run("* jortia model noise\n" + "\n".join(lines) + "\n", folder, osdi=[OSDI])
+    d = np.loadtxt(folder / "in.txt", skiprows=1)
+    return {name: (d[:, 0], d[:, 1] * 1e12)}
 
 
 def read_model_noise(path: Path) -> dict:
@@ -198,7 +226,8 @@ def main() -> int:
     ap.add_argument("commit", nargs="?", default="HEAD")
     ap.add_argument("--dirty", action="store_true", help="run on uncommitted circuits/benches/layout")
     ap.add_argument("--code8", action="store_true", help="pulses at code 8, not the run's trim codes")
-    ap.add_argument("--model-noise", type=Path, help="the model's noise curve (CSV), drawn dashed")
+    ap.add_argument("--model-noise", type=Path, help="the model's noise curve from a CSV (corner, "
+                    "freq_hz, in_pa_rthz) in place of the model's runs")
     ap.add_argument("--run", type=Path, default=lastrun.RUN, help="the whole signoff run's folder")
     ap.add_argument("--only", choices=("gain", "pulse", "noise"), action="append")
     args = ap.parse_args()
@@ -249,6 +278,10 @@ def main() -> int:
         if "noise" in which:
             for name in NOISE_CORNERS:
                 jobs[f"noise {name}"] = pool.submit(sim_noise, name, table[name])
+                if model is None:
+                    jobs[f"model noise {name}"] = pool.submit(
+                        sim_model_noise, name, table[name],
+                        args.run / "spec" / "model" / name / "model_params.txt")
         res = {}
         for key, job in jobs.items():
             try:
@@ -294,14 +327,20 @@ def main() -> int:
 
     if "noise" in which:
         tr = {n: res[f"noise {n}"] for n in NOISE_CORNERS}
+        source = str(args.model_noise)
+        if model is None:
+            model = {}
+            for n in NOISE_CORNERS:
+                model.update(res[f"model noise {n}"])
+            source = (f"the compiled model with the parameters of `signoff run signoff/jortia.toml`'s "
+                      f"model bench ({args.run.relative_to(ROOT)}/spec/model/CORNER/model_params.txt)")
         plot_noise(label, tr, DOC / "ds_noise.png", model)
         rows = [("transistors", n, f"{f:.6g}", f"{v * 1e12:.5g}") for n, d in tr.items() for f, v in d[:, :2]]
         if model is not None:
             rows += [("model", n, f"{f:.6g}", f"{v:.5g}") for n, (fs, vs) in model.items() for f, v in zip(fs, vs)]
         write_csv(DOC / "ds_noise.csv", csv_label, "input-referred noise density from .noise (source: the PD "
                   f"current source), code 8; {core}; "
-                  + (f"the model's curve from {args.model_noise}" if model is not None
-                     else "transistors only (the model's curve is not drawn)"),
+                  + f"the model's curve from {source}",
                   ["source", "corner", "freq_hz", "in_pa_rthz"], rows)
         for n, d in tr.items():
             print(f"noise {n}: {np.interp(np.log10(50e6), np.log10(d[:, 0]), d[:, 1]) * 1e12:.4f} pA/rtHz at 50 MHz")
