@@ -5,14 +5,21 @@ array (tia_cfb), one block a run, from the IHP kit's PCells (library SG13_dev) w
 Run: $PYTHON_EXE layout/draw.py CELL [PNG]   writes build/gds/CELL.gds (never committed), and a
 picture of it for doc/ when PNG is given.
 """
+import atexit
 import importlib.util
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 KLAYOUT_PY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
 sys.path[:0] = [str(KLAYOUT_PY), str(KLAYOUT_PY / "pycell4klayout-api/source/python")]
 import klayout.db as db  # noqa: E402
+# The kit's PCell library writes and removes fixed file names in the temporary folder when it loads:
+# two runs at once (signoff's fault builds) clash there, so each run has a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="jortia-draw-")
+atexit.register(shutil.rmtree, tempfile.tempdir, ignore_errors=True)
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers the library SG13_dev)
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -34,7 +34,8 @@ def test_every_operating_point_converged():
 
 def test_every_bench_ran_at_every_corner_it_was_asked():
     benches = {p.parent.parent.name for p in logs()}
-    assert {"ac", "noise", "loop", "pulse", "psrr", "power", "trim", "echo", "ambient", "overload", "clamp"} <= benches
+    assert {"ac", "noise", "loop", "pulse", "psrr", "power", "trim", "echo", "ambient", "overload", "clamp",
+            "model"} <= benches
 
 
 @pytest.mark.parametrize("log", sorted(RUN.glob("spec/trim/*/command.log")) or [None],

@@ -133,9 +133,28 @@ its rest when the second starts, echo bench `vs2_pre80_v`). The charge that hold
 is 0.2 pC an echo. One 800 uA, 5 ns return (4 pC) leaves the probe's gain within
 {{row overload_recovery worst}} % after 10 us (row overload_recovery, limit 2 %).
 
+**Linearity when hot.** Pulses up to 80 uA stay within {{row linearity worst}} % of a straight line at
+the slow corner, 3.0 V and -40 C (row linearity), but not at 125 C: {{row linearity_hot worst}} % at
+slow_hot (row linearity_hot, limit 2 %, open), where M2 runs short of headroom at the peak
+(notes/failures.md F13).
+
 **Start-up.** After VDD and IREF reach their final values, VS2 settles within 10 mV in at most
 {{row startup max}} us (row startup, worst at {{row startup where}}, limit 500 us; VDD ramps of 1 us and
 1 ms, IREF 20 us late). No enable pin: the part runs whenever VDD and IREF are present.
+
+## Verilog-A model
+
+model/jortia.va (OpenVAF; `make model` writes build/model/jortia.osdi for ngspice) is a linear
+small-signal model with the top's ports, in the same order: Z_T(s) = A_f R2 (32 + k + (1 - alpha)
+code)/8 with the loop's poles and the servo's low-frequency zero, and the input-referred noise as the
+budget's terms (Rbias1, R2 through Z_T, M1 through the input capacitance, M5's flicker and thermal
+noise through G_M5 = 1/(1 + C1/C2), M2, R_z and the switches, the follower, the bias lines and the
+servo). Its parameters are not fixed: the model bench (benches/model_run.py) takes them from
+simulations of the blocks, extracted where drawn, at each corner, and writes them as a .model card
+(model_params.txt in its run folder). Against the transistors at 50 MHz it is within
+{{row model_noise worst}} % (row model_noise, limit 15 %, every corner); its own noise at slow_hot is
+{{row model_noise_hot worst}} pA/rtHz (row model_noise_hot, limit 4). Large-signal behaviour (pulses,
+linearity, the clamp, overload) is not in the model.
 
 ## Curves
 
@@ -152,7 +171,9 @@ code of the corner's process.
 
 {{figure ds_noise}}
 
-Input-referred noise density from .noise, code 8, at tt and slow_hot (the corner of row noise).
+Input-referred noise density from .noise, code 8, at tt and slow_hot (the corner of row noise):
+solid, the transistors; dashed, the Verilog-A model with the parameters that the run's model bench
+took from the blocks at the same corner.
 
 {{figure recovery}}
 

@@ -174,7 +174,9 @@ or plain ngspice runs of the blocks at the time; the current figures are in READ
 - The kit's via_stack PCell fails (TypeError) with its cut counts as strings; the script passes
   each declared integer parameter as an integer.
 - Two layout runs at once clash in the kit's PCell library, which writes a fixed file under /tmp
-  (FileNotFoundError on /tmp/bondpad_code_pre.py): `make layout` draws one cell at a time.
+  (FileNotFoundError on /tmp/bondpad_code_pre.py): `make layout` draws one cell at a time. signoff
+  builds two planted faults at once, and the R8 fault's build failed so: layout/draw.py now gives
+  each run a temporary folder of its own before the library loads (three runs at once then passed).
 - The planted layout fault (one C1 unit's plate on VS2) moves the array's own ratio row by one unit
   in 33 (4.13 -> 4.01, inside its bounds): only LVS catches it, as the issue asks.
 
