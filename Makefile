@@ -62,10 +62,12 @@ schematic: venv
 
 # Rewrites README.md's results table from the last signoff runs (build/signoff/jortia and
 # build/signoff/jortia-schematic), and its production trim codes from the trim logs of the first.
-# HEAD must be the commit the runs were made on.
+# RUN_COMMIT and SCH_COMMIT: the commits the two runs were made on (default HEAD).
+RUN_COMMIT ?= $(shell git rev-parse --short HEAD)
+SCH_COMMIT ?= $(RUN_COMMIT)
 results: venv
-	$(PYTHON) doc/results.py $$(git rev-parse --short HEAD)
-	$(PYTHON) doc/trim_codes.py $$(git rev-parse --short HEAD)
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) doc/results.py $(RUN_COMMIT) $(SCH_COMMIT)
+	$(PYTHON) doc/trim_codes.py $(RUN_COMMIT)
 
 # The datasheet (doc/datasheet.md) from the last whole signoff run (build/signoff/jortia) and the
 # paragraphs of doc/datasheet_text.md. COMMIT: the commit the run was made on (default HEAD); the

@@ -3,15 +3,18 @@ Design review: findings and the runs that show them
 
 One table for every finding of the project's design reviews (the review before design, R1-R10; the
 review of the first cut as built, R11-R15; the second review's case): the test or run that shows
-it, and its state now. Runs named below, all at commit 1f28d25:
+it, and its state now. Runs named below:
 
-- **E**: ``signoff run signoff/jortia.toml`` (the drawn core extracted, capacitance only; five
-  corners, 16 mismatch samples where a row asks); last line ``SIGNOFF OPEN``, open items in
-  signoff/pending.
-- **S**: ``make schematic`` (the same benches with the core as schematic).
-- **B**: ``signoff run signoff/tia_input.toml``, ``tia_gain2.toml``, ``tia_cfb.toml`` (each drawn
-  block: DRC, LVS, its own row extracted); ``SIGNOFF PASS`` each.
+- **E**: ``signoff run signoff/jortia.toml`` at commit 6f3466d (the drawn core extracted,
+  capacitance only; five corners, 16 mismatch samples where a row asks; the three planted circuit
+  faults); last line ``SIGNOFF OPEN``, open items in signoff/pending.
+- **S**: ``make schematic`` at commit fc0e9c9 (the same benches with the core as schematic; its
+  circuits and benches equal E's).
+- **B**: ``signoff run signoff/tia_input.toml``, ``tia_gain2.toml``, ``tia_cfb.toml`` at fc0e9c9
+  (each drawn block: DRC, LVS, its own row extracted); ``SIGNOFF PASS`` each.
 - **P**: ``make test``'s pytest (tests/).
+- **A**: the attempts at the two open rows, each on a copy of the tree with its edit (records in
+  notes/attempts/, listed as out_of_reach in signoff/jortia.toml).
 
 .. list-table::
    :header-rows: 1
@@ -38,7 +41,9 @@ it, and its state now. Runs named below, all at commit 1f28d25:
        ``m1c_vds_min_v``, ``vs2_dip_v``
      - linearity 0.37 %, linearity_mc at most 1.00 % (E, slow_cold); M2 keeps 0.37 V at the 80 uA
        peak (E). Open beyond the locked rows: linearity_hot 4.9 % at slow_hot (E; pending, notes
-       F13) and echo_pair_80ua (below).
+       F13) and echo_pair_80ua (below). Three attempts each (A): raising VS2 at rest meets
+       linearity_hot only by failing cf_band or by leaving 0.9 % on pulse_response and 1.4 dB on
+       psrr; none kept.
    * - R4
      - X and VS2 had no DC feedback
      - rows transimpedance_mc, linearity_mc, phase_margin_servo, startup; ac ``rt10_dc5u_kohm``
@@ -63,19 +68,23 @@ it, and its state now. Runs named below, all at commit 1f28d25:
        extracted core (notes F15).
    * - R8
      - The planted fault "Rbias1 at a quarter" is not caught
-     - a [[fault]] with fails = "spec:noise", and the model's noise figure
-     - Not built yet: pending fault_rbias1_copied_line; it comes with the model bench. The two
-       faults built in this release are caught (E: M5C left out fails cf_band; B: a C1 unit on
-       the C2 plate fails LVS of tia_cfb).
+     - [[fault]] rbias1_copied_line_noise (fails = "spec:noise") and rbias1_copied_line_model
+       (fails = "spec:model_noise_hot"): Rbias1 drawn with R2's line, in tia_input's netlist and
+       the layout script (tests/faults/rbias1_copied_line.patch)
+     - Both caught (E): noise 5.75 pA/rtHz at slow_hot (limit 4); the model, whose Rbias1 comes
+       from simulating tia_input, 5.73 pA/rtHz (limit 4). M5C left out fails cf_band (E, 5.09 MHz);
+       a C1 unit on the C2 plate fails LVS of tia_cfb (B). Closed.
    * - R9
      - Supply paths beside C1
      - row psrr at every corner
      - 34.3 dB at worst (E, slow_cold; limit 30). Closed.
    * - R10
      - Small inconsistencies
-     - trim rows; the model bench will use the same C_in
+     - trim rows; the model bench (C_in from simulating tia_input at the corner); row model_noise
      - The gain allocation holds on the extracted core: transimpedance 4.92-5.11 kOhm over corners,
-       supply, temperature and mismatch (E). The model is not built yet.
+       supply, temperature and mismatch (E). The Verilog-A model takes C_in, gm1, A0, gm5, A_f, R2
+       and Rbias1 from the blocks at each corner and agrees with the transistors within 1.2 % on
+       noise at 50 MHz at every corner (E, row model_noise). Closed.
    * - R11
      - A change of ambient light threw VS2 out of its window for > 100 us
      - ambient bench, row ambient_step (tt, slow_cold); ``make recovery`` for the curve
@@ -104,5 +113,15 @@ it, and its state now. Runs named below, all at commit 1f28d25:
      - A second echo soon after a strong first one
      - rows echo_pair_80ua and echo_pair_40ua (echo bench, slow_cold)
      - Open: two 80 uA echoes 100 ns apart differ by 8.3 % (E; 11 % before the PI servo), VS2 still
-       0.34 V low when the second starts; pending. Two 40 uA echoes: 0.63 % (E). The ports state
-       the spacing and charge that hold (README).
+       0.34 V low when the second starts; pending after three attempts (A: 8.3 %, 2.7 % with
+       cf_band failed, 3.6 %). Two 40 uA echoes: 0.63 % (E). The ports and the datasheet state the
+       spacing and charge that hold.
+   * - D1 (found while writing the datasheet)
+     - The kit's process specification gives the sg13_hv devices 3.3 V gate-source at most; the
+       supply reaches 3.6 V
+     - the netlist: tia_cfb's trim switches of a set bit have their gate on TRIM (= VDD) and their
+       source on VSS; a plain ngspice operating point at fast_cold and fast_hot, 3.6 V (schematic,
+       not a bench), found no other device above ~1.7 V gate to source
+     - Open, not acted on in this release: the switches see 3.6 V at VDD = 3.6 V. The datasheet's
+       absolute maximum ratings say so. A fix (the switches' gates from a limited level) changes
+       alpha and k, and is left to the next review.

@@ -117,8 +117,9 @@ def table(groups, commit: str) -> str:
              "its supply and temperature point. R_mid is |Z_T| at code 8, 'at the code' the trimmed |Z_T|,",
              "both at 10 MHz, 27 C and 3.3 V; the last column is |Z_T| at 10 MHz with the code held, over",
              "the points (rows transimpedance and transimpedance_mc, 4.75 to 5.25 kOhm).",
-             f"{n_report} of the {n_runs} logs carry the production report (`production trim: ACCEPT`); in the others",
-             "`code =` is the code that trim.procedure.trim chose, before the bench called trim/production.py.",
+             (f"All {n_runs} logs carry the production report (`production trim: ACCEPT`)." if n_report == n_runs else
+              f"{n_report} of the {n_runs} logs carry the production report (`production trim: ACCEPT`); in the others"
+              "\n`code =` is the code that trim.procedure.trim chose, before the bench called trim/production.py."),
              "",
              "| corner | sample | code | R_mid, kOhm | at the code, kOhm | points | same code at every point | held over the points, kOhm |",
              "|---|---|---|---|---|---|---|---|"]
