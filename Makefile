@@ -8,7 +8,7 @@ CONFIGS := signoff/jortia.toml $(DRAWN:%=signoff/%.toml)
 # signoff runs the command benches with the python3 on PATH: the environment's.
 SIGNOFF := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff
 
-.PHONY: venv sim layout extract test schematic recovery constants results datasheet datasheet-curves clean
+.PHONY: venv sim layout extract test schematic recovery constants results datasheet datasheet-curves yield clean
 
 # The packages the project imports: numpy, scipy, matplotlib, pytest.
 venv: $(VENV)/.installed
@@ -81,6 +81,14 @@ datasheet: venv
 # uncommitted circuits/, benches/ and layout/.
 datasheet-curves: venv extract
 	$(PYTHON) doc/curves.py
+
+# The yield record (not in CI, about 8 minutes on two ngspice processes): the model bench at 27 C,
+# 3.3 V and at the four supply/temperature extremes with the process of tt, slow_hot and fast_cold
+# (six signoff sims under build/yield/), then 1,000 model instances trimmed by trim/production.py and
+# held at the extremes; writes doc/yield.md, doc/yield.csv and doc/yield.png. Reads the mismatch
+# samples' trim logs of the last whole signoff run (build/signoff/jortia). COMMIT as for the datasheet.
+yield: venv extract model
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) benches/yield_run.py $(COMMIT)
 
 clean:
 	rm -rf build .pytest_cache tests/__pycache__ tests/after_signoff/__pycache__ trim/__pycache__ benches/__pycache__

@@ -205,3 +205,14 @@ or plain ngspice runs of the blocks at the time; the current figures are in READ
   step so that the stop frequency lands on a point (5.3 decades).
 - Fix: the sweep stops at 1 GHz (whole decades); index 120 is 10 MHz exactly. Effect on rt10_kohm
   ~0.01 % (in band).
+
+## F20 The yield record on the model (make yield)
+- With the OSDI model, `altermod m a = 1 b = 2` set only `a` and dropped the rest without a word:
+  benches/yield_run.py sets one parameter a command and reads each back.
+- One libngspice session keeps every plot: after ~3,700 analyses each command took ~0.3 s and the
+  process held 1 GB. `destroy all` after each reading.
+- The model's code step is ~3 % smaller than the trim constants': at tt its Z(0)/Z(8) is 0.8167 and
+  Z(15)/Z(8) 1.1604, against 0.8113 and 1.1652 from trim/constants.py (the model bench's C1 fit gives
+  k 3.03 and alpha 0.029, characterise.py 2.03 and 0.010). The trim's neighbour step absorbs it; the
+  model's C1 array fit is open (state: the model's |Z_T| at code 8 is within 0.2 % of the
+  transistors' at tt, ss and ff).
