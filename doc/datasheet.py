@@ -26,6 +26,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "doc"))
 import lastrun  # noqa: E402
 from lastrun import RunError  # noqa: E402
+from results import margin  # noqa: E402  (the same worst point as README's results table)
 
 TEXT = ROOT / "doc" / "datasheet_text.md"
 OUT = ROOT / "doc" / "datasheet.md"
@@ -62,16 +63,6 @@ def limit(lo, hi) -> str:
     if lo is None and hi is None:
         raise RunError("a row has neither min nor max")
     return f">= {lo:g}" if lo is not None else f"<= {hi:g}"
-
-
-def margin(v: float, lo, hi) -> float:
-    """Share of the limit to spare (in the row's unit where the limit is zero), as doc/results.py."""
-    m = []
-    if lo is not None:
-        m.append((v - lo) / (abs(lo) or 1.0))
-    if hi is not None:
-        m.append((hi - v) / (abs(hi) or 1.0))
-    return min(m)
 
 
 class Sheet:
