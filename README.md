@@ -127,6 +127,11 @@ Production codes: tt 8, slow_hot 4, fast_cold 13; over the 16 mismatch samples a
 Every corner and every sample chose the same code at each of its supply and temperature points.
 <!-- trim-codes:end -->
 
+On the model (`make yield` at commit 34f2a82, doc/yield.md): 1,000 instances drawn with the spreads
+that the model bench's block simulations show at tt, slow_hot and fast_cold (corner = 3 sigma) and
+the 16 samples' mismatch, trimmed by the production entry point and held at 3.0/3.6 V and -40/125 C:
+1000 of 1000 within 5 % (worst +2.17 %, 125 C and 3.0 V); codes 3 to 13, most often 8.
+
 ## Ports
 
 `IN`: photocurrent input (anode side, current flows into IN), DC ~0.65-0.9 V; the clamp holds it
