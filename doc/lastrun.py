@@ -11,6 +11,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+import trim_codes  # the reader of the trim bench's logs (doc/trim_codes.py)
+
 ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "build" / "signoff" / "jortia"
 CONFIGS = ("signoff/jortia.limits.toml", "signoff/jortia.toml")
@@ -198,19 +200,16 @@ class Run:
 
     def trim(self) -> list[dict]:
         """Every trim log: point, code, R_mid (code 8 at 27 C, 3.3 V), |Z_T| at the code at the trim
-        point, and |Z_T| with the code held at the log's point (the lines the trim bench prints last)."""
+        point, and |Z_T| with the code held at the log's point; each log read by doc/trim_codes.py's
+        parser (the one reader of the trim bench's logs)."""
         out = []
         for name in self.folders("trim"):
-            text = self.log("trim", name)
-            vals = {n: v for n, v in FIGURE_LINE.findall(text)}
-            for key in ("code", "r_mid_kohm", "trim_kohm", "rt_kohm"):
-                if key not in vals:
-                    raise RunError(f"the trim log {self.folder}/spec/trim/{name} prints no {key}")
             try:
-                out.append(dict(point=parse_folder(name), code=int(vals["code"]), r_mid=float(vals["r_mid_kohm"]),
-                                trimmed=float(vals["trim_kohm"]), held=float(vals["rt_kohm"])))
-            except ValueError as exc:
-                raise RunError(f"the trim log {self.folder}/spec/trim/{name}: {exc}")
+                f = trim_codes.parse(self.folder / "spec" / "trim" / name / "command.log")
+            except trim_codes.LogError as exc:
+                raise RunError(str(exc)) from exc
+            out.append(dict(point=parse_folder(name), code=f["code"], r_mid=f["r_mid_kohm"],
+                            trimmed=f["trim_kohm"], held=f["rt_kohm"]))
         if not out:
             raise RunError(f"{self.folder}/spec/trim holds no trim log")
         return out

@@ -88,7 +88,7 @@ def test_trim_log_without_code_fails(tmp_path):
     run = copy_case(tmp_path)
     log = run / "spec" / "trim" / "tt_temp_27_vdd_3.3" / "command.log"
     log.write_text("\n".join(line for line in log.read_text().splitlines() if not line.startswith("code")))
-    with pytest.raises(RunError, match="prints no code"):
+    with pytest.raises(RunError, match="0 lines 'code = ...'"):
         lastrun.Run(run).trim()
 
 
