@@ -1,14 +1,18 @@
 * jortia gain2_op: the second stage (tia_gain2) alone, biased with ideal sources as it sits in the TIA.
+* VBK comes from a copy of the bias block's diode, so OUT1's sink takes its 0.5 mA.
 * VS2 is held at VDD - 0.7 V (the servo holds it at VDD - 0.6...0.9 V over the corners); VBPC =
 * VDD - 1.29 V (the bias block's MPC line at tt); ideal bench loops, open at 1 kHz (1 MH / 1 F),
 * set VBP so that M5 carries I_SS = 1.15 mA, and X so that M2 takes all of it (no current into the
 * VS2 source, as C1 and C2 pass none at DC).
 * Prints gm2_ms = |i(VS2)/v(X)| and r2_kohm = |v(OUT1)/i(VS2)| at 1 kHz (M2's AC current all flows
-* into R2), and the operating point (iss_ma, x_v, out1_v, vbp_v).
+* into R2 and the sink's r_o), and the operating point (iss_ma, x_v, out1_v, vbp_v).
 VDD   vdd 0 {vdd}
 VVS2  vs2 0 {vdd - 0.7}
 VBPC  vbpc 0 {vdd - 1.29}
-XDUT  xg vs2 out1 vbp vbpc vdd 0 tia_gain2
+* VBK as the bias block makes it: 50 uA into a copy of its diode MKD (the sink MK takes 10x)
+IBK   0 vbk 50u
+XKD   vbk vbk 0 0 sg13_hv_nmos w=12u l=2u ng=1
+XDUT  xg vs2 out1 vbp vbpc vbk n5 vdd 0 tia_gain2
 * VBP loop: more than 1.15 mA from VDD raises VBP (loop gain ~1e4 * 6 mS)
 BBP   ebp 0 V = {vdd - 1.0} + 1e4*(-i(VDD) - 1.15m)
 LBP   ebp vbp 1e6

@@ -158,7 +158,10 @@ def top_deck() -> str:
             "noise v(out) ipd lin 5 10meg 50meg 1\nsetplot previous\nwrdata top_noise.txt all\n.endc")
 
 
-BIAS = "Xbias iref vbn vbnc vbnc1 vbp vbpc vbpx vdd 0 tia_bias\nVDD vdd 0 {vdd}\nIREF vdd iref 50u\n"
+# The n-well junctions that the top carries (circuits/tia_wells.sp): VS2's and N5's with the second
+# stage, OUT's with the follower (the other two then on nodes of their own).
+WELLS = f".include {ROOT / 'circuits' / 'tia_wells.sp'}\n"
+BIAS = "Xbias iref vbn vbnc1 vbp vbpc vbpx vbk vbf vdd 0 tia_bias\nVDD vdd 0 {vdd}\nIREF vdd iref 50u\n"
 
 
 def sweep(sources: list, source: str, wr: str, vectors: str) -> str:
@@ -188,8 +191,9 @@ def input_deck(op: dict) -> str:
 def gain2_deck(op: dict) -> str:
     src = ["vx", "vs", "vo", "vgp"]
     v = "i(vx) i(vs) i(vo)"
-    return ("Xbias iref vbn vbnc vbnc1 vbpb vbpc vbpx vdd 0 tia_bias\nVDD vdd 0 {vdd}\nIREF vdd iref 50u\n"
-            "VGP vbp vbpb dc 0 ac 0\nXg2 x vs2 out1 vbp vbpc vdd 0 tia_gain2\n"
+    return ("Xbias iref vbn vbnc1 vbpb vbpc vbpx vbk vbf vdd 0 tia_bias\nVDD vdd 0 {vdd}\nIREF vdd iref 50u\n"
+            "VGP vbp vbpb dc 0 ac 0\nXg2 x vs2 out1 vbp vbpc vbk n5 vdd 0 tia_gain2\n"
+            f"{WELLS}Xwells vs2 n5 w_out 0 tia_wells\n"
             f"VX x 0 dc {op['v(xdut.x)']!r}\nVS vs2 0 dc {op['v(xdut.vs2)']!r}\n"
             f"VO out1 0 dc {op['v(xdut.out1)']!r}\nHS ss 0 VS 1\nHO so 0 VO 1\n.control\nop\n" + WR
             + sweep(src, "vx", "g2_ac_vx.txt", v) + sweep(src, "vs", "g2_ac_vs.txt", v)
@@ -216,7 +220,8 @@ def cfb_deck(op: dict, vdd: float) -> str:
 
 def follower_deck(op: dict) -> str:
     src = ["vo1", "vout"]
-    return (BIAS + "Xfol out1 out vbn vbnc vdd 0 tia_follower\n"
+    return (BIAS + "Xfol out1 out vbf vdd 0 tia_follower\n"
+            f"{WELLS}Xwells w_vs2 w_n5 out 0 tia_wells\n"
             f"VO1 out1 0 dc {op['v(xdut.out1)']!r}\nVOUT out 0 dc {op['v(out)']!r}\nHO so 0 VOUT 1\n"
             ".control\nop\n" + WR
             + sweep(src, "vo1", "fol_ac_vo1.txt", "i(vo1) i(vout)")
@@ -469,7 +474,9 @@ def params_gain2(r: Runner, kt4: float) -> dict:
     p2 = parts[i50].get("m2", 0.0)
     no = r.table("g2_noise_out1.txt")
     j50 = noise_row(no, "g2_noise_out1.txt")
-    p_r2 = classify(device_power(no, "g2_noise_out1.txt", j50), cells, prefix="").get("r2", 0.0)
+    # Into OUT1: R2 and its DC sink MK, one current noise (the model's R2 term, nf_r2 > 1 with MK).
+    p_o1 = classify(device_power(no, "g2_noise_out1.txt", j50), cells, prefix="")
+    p_r2 = p_o1.get("r2", 0.0) + p_o1.get("sink", 0.0)
     if min(p5[i50], p2, p_r2) <= 0:
         raise BenchError("tia_gain2: a noise term is missing (M5, M2 or R2)")
     kf5, white5 = flicker(fn, p5)

@@ -21,6 +21,8 @@ def device_term(block, model, nets):
     if block == "xg2":
         if model == "rppd":
             return "r2"
+        if nets[1] == "VBK":
+            return "sink"   # MK, OUT1's DC sink: a current into OUT1 as R2's is
         return "m2" if nets[1] == "X" else "m5"
     return BLOCK_TERMS.get(block, "other")
 
@@ -87,7 +89,7 @@ def main():
     if whole <= 0:
         sys.exit("noise_terms: no device noise")
     terms = instance_terms(path.with_name("cells.spice"))
-    shares = {t: 0.0 for t in ("rbias1", "r2", "m1_load", "m5", "m2", "pd_rs", "other",
+    shares = {t: 0.0 for t in ("rbias1", "r2", "sink", "m1_load", "m5", "m2", "pd_rs", "other",
                                *BLOCK_TERMS.values())}
     for name, p in totals.items():
         key = name.split("_", 1)[1].split(".", 1)[-1] + "."

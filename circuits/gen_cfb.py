@@ -12,7 +12,7 @@ CU = f"w={CU_W} l={CU_W}"
 N_C2, N_C1_FIXED, BITS = 8, 24, 4
 W_SW_PER_UNIT = 2.5  # um of switch per unit: equal R_on*C in every group
 SW_L = "0.45u"
-RZ_W, RZ_L = "20u", "5.25u"
+RZ_W, RZ_L = "20u", "4.2u"
 
 
 def deck() -> str:
@@ -27,8 +27,8 @@ def deck() -> str:
         "* C2 units: top plate (PLUS) on IN, bottom plate with its substrate parasitic on the driven VS2.",
     ]
     L += [f"XC2_{i} IN VS2 cap_cmim {CU}" for i in range(N_C2)]
-    L += ["* R_z ~ 75 Ohm: a zero on the pole at VS2 and less closed-loop peaking, sized on the extracted",
-          "* core so that the 80 uA peak stays under 6.25 kOhm at slow_cold (notes F15).",
+    L += ["* R_z ~ 60 Ohm: a zero on the pole at VS2. 75 Ohm damped the 80 uA peak at slow_cold (F15); with",
+          "* OUT1's sink and the PMOS follower the peak sits lower and 60 Ohm buys back bandwidth (F21).",
           f"XRZ VS2 C1T VSS rppd w={RZ_W} l={RZ_L} b=0",
           f"* C1 fixed: {N_C1_FIXED} units to VSS."]
     L += [f"XC1F_{i} C1T VSS cap_cmim {CU}" for i in range(N_C1_FIXED)]

@@ -1,12 +1,15 @@
 * jortia: capacitive-feedback transimpedance amplifier, top cell (hierarchy only).
 * Z_T = A_f*(1 + C1/C2)*R2 at OUT; trimmed to 5.0 kOhm at 10 MHz by TRIM3..0 (binary C1 code,
-* 1 = VDD adds the unit). Ports in the architecture's SPICE order.
+* 1 = VDD adds the unit). Ports in the architecture's SPICE order. Xwells: the n-well junctions
+* that no netlist of the blocks holds (circuits/tia_wells.sp, a stand-in: signoff/pending).
+.include tia_wells.sp
 .subckt jortia IN OUT IREF TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS
-Xbias  IREF VBN VBNC VBNC1 VBP VBPC VBPX VDD VSS tia_bias
+Xbias  IREF VBN VBNC1 VBP VBPC VBPX VBK VBF VDD VSS tia_bias
 Xservo VS2 VB1 X VBN VBP VBPC VDD VSS tia_servo
 Xin    IN X VB1 VBNC1 VBPX VDD VSS tia_input
 Xclamp IN VBN VDD VSS tia_clamp
-Xg2    X VS2 OUT1 VBP VBPC VDD VSS tia_gain2
+Xg2    X VS2 OUT1 VBP VBPC VBK N5 VDD VSS tia_gain2
 Xcfb   IN VS2 TRIM0 TRIM1 TRIM2 TRIM3 VSS tia_cfb
-Xfol   OUT1 OUT VBN VBNC VDD VSS tia_follower
+Xfol   OUT1 OUT VBF VDD VSS tia_follower
+Xwells VS2 N5 OUT VSS tia_wells
 .ends jortia

@@ -1,6 +1,6 @@
 * tia_bias: bias mirror of jortia from the 50 uA bench reference into IREF. Every gate line leaves
 * through an RC low-pass (0.16 MHz, R5) to its own rail (PMOS lines to VDD, R9); nothing self-biased.
-.subckt tia_bias IREF VBN VBNC VBNC1 VBP VBPC VBPX VDD VSS
+.subckt tia_bias IREF VBN VBNC1 VBP VBPC VBPX VBK VBF VDD VSS
 * MN0: reference diode, 20 um at 50 uA (~0.74 V). MN0T: a second diode, lifts IREF to ~1.6 V for the cascodes.
 XMN0T IREF IREF NB0 VSS sg13_hv_nmos w=20u l=0.45u ng=2
 XMN0  NB0  NB0  VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2
@@ -19,19 +19,18 @@ XMPC  NPC NPC VDD VDD sg13_hv_pmos w=4.3u l=0.6u ng=1
 * MPXD + RSXB: 1:22 replica of the input stage's degenerated load (120 um / 5.45 um, 0.5 k * 22).
 XMPXD NPX NPX NSXB VDD sg13_hv_pmos w=5.45u l=1u ng=1
 XRSXB VDD NSXB VSS rppd w=0.5u l=21u b=0
-* MPN, MPN1: mirror the PMOS diode into the NMOS cascode references.
-XMPN  NNC NP VDD VDD sg13_hv_pmos w=52u l=2u ng=2
+* MPN1, MPN2: mirror the PMOS diode (50 uA each) into the NMOS references below.
 XMPN1 NC1 NP VDD VDD sg13_hv_pmos w=52u l=2u ng=2
-* MNC: narrow diode for VBNC (~0.98 V): M7's drain at ~0.2 V, just past its Vdsat.
-XMNC  NNC NNC VSS VSS sg13_hv_nmos w=2.2u l=0.45u ng=1
-* MC1: narrow diode, strong inversion, ~1.41 V for M1C: M1's drain ~0.54 V, room for X to fall ~0.4 V.
-XMC1  NC1 NC1 VSS VSS sg13_hv_nmos w=1.3u l=1u ng=1
+XMPN2 NK  NP VDD VDD sg13_hv_pmos w=52u l=2u ng=2
+* MC1: diode for M1C's gate, same L as M1C: M1's drain at 0.29 V (cold) to 0.44 V (hot), just past
+* M1's Vdsat, so that X may fall ~0.9 V in a second full-scale echo at slow_hot (notes F21).
+XMC1  NC1 NC1 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+* MKD: diode for OUT1's sink MK in tia_gain2 (1:10, the same L of 2 um), ~1.0 V.
+XMKD  NK  NK  VSS VSS sg13_hv_nmos w=12u l=2u ng=1
 * Gate filters: 200 kOhm rppd with 5 pF cap_cmim, 0.16 MHz; the PMOS lines' resistors over an
 * n-well on VDD (body VDD), so their parasitic follows VDD too (F5).
 XRF1  NB0  VBN  VSS rppd w=0.5u l=385u b=0
 XCF1  VBN  VSS  cap_cmim w=57.7u l=57.7u
-XRF2  NNC  VBNC VSS rppd w=0.5u l=385u b=0
-XCF2  VBNC VSS  cap_cmim w=57.7u l=57.7u
 XRF3  NC1  VBNC1 VSS rppd w=0.5u l=385u b=0
 XCF3  VBNC1 VSS cap_cmim w=57.7u l=57.7u
 XRF4  NP   VBP  VDD rppd w=0.5u l=385u b=0
@@ -41,4 +40,11 @@ XRF5  NPC  VBPC VDD rppd w=0.5u l=385u b=0
 XCF5  VBPC VDD  cap_cmim w=115u l=115u
 XRF6  NPX  VBPX VDD rppd w=0.5u l=385u b=0
 XCF6  VBPX VDD  cap_cmim w=57.7u l=57.7u
+XRF7  NK   VBK  VSS rppd w=0.5u l=385u b=0
+XCF7  VBK  VSS  cap_cmim w=57.7u l=57.7u
+* VBF: the follower's source line, a line of its own from MP0 (not VBP: M7's gate-drain overlap
+* would put OUT on M5's gate). CF8 20 pF: that overlap pulls VBF towards the quiet OUT; with 5 pF
+* VBF lagged VDD by 1.2 % and psrr lost 2 dB (notes F21).
+XRF8  NP   VBF  VDD rppd w=0.5u l=385u b=0
+XCF8  VBF  VDD  cap_cmim w=115u l=115u
 .ends tia_bias

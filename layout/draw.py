@@ -225,6 +225,27 @@ def route(ly, top, pins, ports, x0, x1, y_up, y_down, pitch=2.4, width=1.2):
         label(ly, top, "Metal3", x1 - 1.5, yt, net)
 
 
+# Every n-well drawn, with its net: (cell, net, width, height) in um. An n-well's junction to the
+# substrate is in no extracted netlist; layout/wells.py sizes the top's stand-in for it from these.
+WELLS = []
+
+
+def pmos_in_well(ly, top, pins, x, dev, well, a, b, g):
+    """A pmosHV (dict w, l, ng) at x in an n-well of its own on net `well`, tapped along its whole
+    length; returns the well's right edge."""
+    ws = dev["w"] / dev["ng"]
+    tn = tap(ly, top, pins, "ntap1", x, 0, ws, well)
+    _, s = mos(ly, top, pins, "pmosHV", x + 2.5, 0, dev["w"], dev["l"], dev["ng"], a, b, g, bus=1.5)
+    # well ties along the whole device: one row on the A bus (= bulk)
+    # and one under the B bus, tied through the well only (LU.a: 20 um from the top row)
+    for yt in (ws + 1.74, -3.9):
+        pcell(ly, top, "ntap1", s[0].left, yt, w=f"{s[-1].right - s[0].left:.2f}u", l="1u")
+    x1, y1, x2, y2 = tn.left - 0.5, -4.4, s[-1].right + 0.62, ws + 3.24
+    box(ly, top, "NWell", x1, y1, x2, y2)
+    WELLS.append((top.name, well, round(x2 - x1, 3), round(y2 - y1, 3)))
+    return x2
+
+
 def row_extent(top):
     bb = top.dbbox()
     return bb.left, bb.right, bb.bottom, bb.top
@@ -271,31 +292,31 @@ def tia_input(ly):
 
 
 def tia_gain2(ly):
-    """The second stage: M5, M5C and M2 each in its own n-well, then R2."""
+    """The second stage: M5, M5C and M2 each in its own n-well, then R2 and OUT1's sink MK."""
     # sizes (um) as circuits/tia_gain2.sp
     M2 = dict(w=800, l=0.4, ng=40)      # own n-well on VS2
     M5 = dict(w=1200, l=2.0, ng=60)     # n-well on VDD
     M5C = dict(w=1000, l=1.0, ng=50)    # own n-well on N5
-    R2 = (4, 15.2)                      # (w, l) rppd
+    MK = dict(w=120, l=2.0, ng=10)      # OUT1's sink, in the p-substrate
+    R2 = (4, 15.7)                      # (w, l) rppd
     GAP = 4.0                           # between n-wells on different nets
     top = ly.create_cell("tia_gain2")
     pins = []
     x = 0.0
     for dev, well, a, b, g in ((M5, "VDD", "VDD", "N5", "VBP"), (M5C, "N5", "N5", "VS2", "VBPC"),
                                (M2, "VS2", "VS2", "OUT1", "X")):
-        ws = dev["w"] / dev["ng"]
-        tn = tap(ly, top, pins, "ntap1", x, 0, ws, well)
-        _, s = mos(ly, top, pins, "pmosHV", x + 2.5, 0, dev["w"], dev["l"], dev["ng"], a, b, g, bus=1.5)
-        # well ties along the whole device: one row on the A bus (= bulk)
-        # and one under the B bus, tied through the well only (LU.a: 20 um from the top row)
-        for yt in (ws + 1.74, -3.9):
-            pcell(ly, top, "ntap1", s[0].left, yt, w=f"{s[-1].right - s[0].left:.2f}u", l="1u")
-        box(ly, top, "NWell", tn.left - 0.5, -4.4, s[-1].right + 0.62, ws + 3.24)
-        x = s[-1].right + 0.62 + GAP
+        x = pmos_in_well(ly, top, pins, x, dev, well, a, b, g) + GAP
     tap(ly, top, pins, "ptap1", x - 2.0, 0, 20, "VSS")
     rppd(ly, top, pins, x + 1.0, 0, R2[0], R2[1], "OUT1", "VSS")
+    # MK, OUT1's DC sink: source strips (outer) on VSS, drains on OUT1, a p-tap column on each side
+    x += 1.0 + R2[0] + 3.0
+    ws = MK["w"] / MK["ng"]
+    tap(ly, top, pins, "ptap1", x, 0, ws, "VSS")
+    _, s = mos(ly, top, pins, "nmosHV", x + 2.5, 0, MK["w"], MK["l"], MK["ng"], "VSS", "OUT1", "VBK")
+    tap(ly, top, pins, "ptap1", s[-1].right + 1.5, 0, ws, "VSS")
     x0, x1, yb, yt = row_extent(top)
-    route(ly, top, pins, ["X", "VS2", "OUT1", "VBP", "VBPC", "VDD", "VSS"], x0, x1, yt + 3.0, yb - 3.0)
+    route(ly, top, pins, ["X", "VS2", "OUT1", "VBP", "VBPC", "VBK", "N5", "VDD", "VSS"], x0, x1,
+          yt + 3.0, yb - 3.0)
     return top
 
 

@@ -89,7 +89,7 @@ module jortia(IN, OUT, IREF, TRIM0, TRIM1, TRIM2, TRIM3, VDD, VSS);
     parameter real gamma5 = 0.8;          // M5, M5C and their gate lines at VS2: 4kT*gamma5*gm5
     parameter real kf5 = 0.0;             // A^2, M5 flicker at VS2: kf5/f
     parameter real gamma2 = 0.7;          // M2: 4kT*gamma2*gm2
-    parameter real nf_r2 = 1.0;           // R2's noise against 4kT/R2
+    parameter real nf_r2 = 1.0;           // OUT1's current noise (R2, its sink MK) against 4kT/R2
     parameter real nf_rz = 1.0;           // R_z and the on switches against 4kT/R_z
     parameter real gamma6 = 1.0;          // follower at OUT: 4kT*gamma6*gm6
     parameter real kf6 = 0.0;             // A^2, follower flicker at OUT: kf6/f

@@ -1,6 +1,9 @@
 """The blocks in circuits/ are transistor-level and use only the devices the specification allows:
-sg13_hv MOS, rppd resistors, cap_cmim capacitors (and the kit's isolbox for the follower's isolated
-p-well). jortia.sp is hierarchy only, over exactly the leaf cells that signoff/jortia.toml lists."""
+sg13_hv MOS, rppd resistors, cap_cmim capacitors. jortia.sp is hierarchy only, over exactly the leaf
+cells that signoff/jortia.toml lists and the stand-in for the n-well junctions (tia_wells.sp, the
+kit's junction diode sized from the wells as drawn, which layout/wells.py writes)."""
+import os
+import subprocess
 import re
 import tomllib
 from pathlib import Path
@@ -70,12 +73,31 @@ def test_top_is_hierarchy_of_the_leaves():
     assert ports == ["IN", "OUT", "IREF", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "VDD", "VSS"]
     used = [instance_cell(card) for card in body]
     assert all(card[0].upper() == "X" for card in body)
-    assert sorted(used) == sorted(LEAVES)
+    assert sorted(used) == sorted(LEAVES + ["tia_wells"])
+    assert ".include tia_wells.sp" in cards(CIRCUITS / "jortia.sp")
 
 
 def test_every_circuit_file_is_listed():
     files = {p.stem for p in CIRCUITS.glob("*.sp")}
-    assert files == set(LEAVES) | {"jortia"}
+    assert files == set(LEAVES) | {"jortia", "tia_wells"}
+
+
+def test_wells_are_kit_junctions_on_the_wells_not_on_vdd():
+    name, ports, body = subckt(CIRCUITS / "tia_wells.sp")
+    assert (name, ports) == ("tia_wells", ["VS2", "N5", "OUT", "VSS"])
+    assert sorted(card.split()[1] for card in body) == ["N5", "OUT", "VS2"]
+    for card in body:
+        assert instance_cell(card) == "ddnwpsub" and card.split()[2] == "VSS", card
+        params = dict(re.findall(r"(\w+)=(\S+)", card))
+        assert {"w", "l"} <= params.keys(), card
+
+
+def test_wells_are_what_their_generator_writes():
+    """circuits/tia_wells.sp against layout/wells.py run now (the wells as layout/draw.py draws them)."""
+    python = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+    out = subprocess.run([python, str(ROOT / "layout" / "wells.py"), "--print"], capture_output=True,
+                         text=True, check=True)
+    assert out.stdout == (CIRCUITS / "tia_wells.sp").read_text()
 
 
 def test_cfb_is_what_its_generator_writes():

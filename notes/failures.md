@@ -216,3 +216,53 @@ or plain ngspice runs of the blocks at the time; the current figures are in READ
   k 3.03 and alpha 0.029, characterise.py 2.03 and 0.010). The trim's neighbour step absorbs it; the
   model's C1 array fit is open (state: the model's |Z_T| at code 8 is within 0.2 % of the
   transistors' at tt, ss and ff).
+
+## F21 The second stage's stack had no room for a hot pulse or a second echo (review R16)
+- Symptom: linearity_hot 4.92 % (slow_hot), echo_pair_80ua 8.3 % (slow_cold) and 37 % at slow_hot,
+  where no row ran it (extracted core, `signoff sim` at 5241db9).
+- Analysis (plain ngspice, extracted core, code 8, two 80 uA x 5 ns pulses 100 ns apart; volts, VDD
+  3.0 V; "peak" is the worst instant of the second pulse). Two stacks share VS2: VDD -> M5, M5C ->
+  VS2 -> M2 -> OUT1 -> R2, and VS2 -> Vsg2 -> X -> M1C -> N1 -> M1. Each full-scale pulse lowers VS2
+  by Q/C2 ~0.35 V for microseconds (A0*C2*Rbias1), so the second pulse starts 0.33 V low.
+
+  | | slow_hot, before | slow_hot, built | slow_cold, before | slow_cold, built |
+  |---|---|---|---|---|
+  | VDD - N5 (M5) / N5 - VS2 (M5C), rest | 0.465 / 0.410 | 0.465 / 0.410 | 0.348 / 0.285 | 0.348 / 0.285 |
+  | VS2 rest / at the 2nd pulse's start / least | 2.125 / 1.791 / 1.434 | 2.125 / 1.792 / 1.444 | 2.366 / 2.029 / 1.667 | 2.366 / 2.030 / 1.682 |
+  | X rest / least (Vsg2 0.74 V at rest) | 1.379 / 0.473 | 1.383 / 0.687 | 1.483 / 0.749 | 1.486 / 0.792 |
+  | OUT1 rest / most | 1.288 / 1.586 | 0.753 / 1.244 | 1.251 / 1.712 | 0.732 / 1.216 |
+  | N1 rest (M1's drain) | 0.669 | 0.442 | 0.423 | 0.288 |
+  | M2 least Vsd (VS2 - OUT1) | 0.043 (triode) | 0.285 | 0.092 (triode) | 0.557 |
+  | M1C least Vds (X - N1) | 0.042 (triode) | 0.275 | 0.353 | 0.528 |
+  | echo80_err_pct | 37.1 | 1.07 | 8.32 | 0.48 |
+  | VS2's capacitance besides C1 and C2 (k, units of 125 fF) | 2.03 (no well) | 2.63 | - | - |
+
+  The last line counts as C1: k rose by 0.6 units (75 fF) once M2's n-well junction (967 um2, 125
+  um around) was counted (F22), and the trim constants were regenerated with it.
+- Cause: OUT1 rested at I_SS*R2 ~1.29 V, held up by the NMOS follower's floor (Vgs6 + its sink,
+  ~1.1 V at fast_cold), so M2 ran out of Vsd; and M1's drain N1 sat at 0.67 V at 125 C (MC1, a narrow
+  long diode in strong inversion, rose with temperature while M1C's Vgs fell), so X's ~0.9 V fall in
+  two echoes took M1C into triode.
+- Fix (kept; each change run alone first on the extracted core, then together):
+  1. OUT1's DC sink MK in tia_gain2 (0.5 mA, 10x the bias block's MKD, L = 2 um): R2 carries I_SS -
+     I_K, OUT1 rests at 0.61-0.75 V over the corners. Cost: its noise, 2.78 -> 2.98 pA/rtHz at
+     slow_hot (limit 4); its r_o ~80 kOhm beside R2 (-1.5 % gain; R2 1.0 -> 1.03 kOhm).
+  2. A PMOS follower (M6 in an n-well on OUT, M7 sourcing 1.2 mA from a line of its own, VBF):
+     no floor under OUT1. OUT now rests at 1.33-1.69 V (was 0.30-0.53 V).
+  3. MC1 1.3/1 um -> 1/0.45 um (M1C's L): N1 0.29-0.44 V over the corners (was 0.42-0.69).
+- Met on the way:
+  - An ideal sink of 0.55 mA and the PMOS follower alone gave echo80 1.3 % at slow_hot; with N1 0.2 V
+    lower, 0.26 %.
+  - M7 on M5's gate line VBP put OUT on I_SS through M7's gate-drain overlap: |Z_T| -8 % and psrr
+    23.7 dB at slow_cold. A line of its own (VBF) fixed it; with 5 pF VBF lagged VDD by 1.2 % (psrr
+    31.4 dB), 20 pF gives 0.5 % (33.1 dB).
+  - The sink at L = 4 um cost 12 MHz of bandwidth at slow_hot (drain capacitance on OUT1); at 2 um,
+    8 MHz, bought back with R_z 75 -> 60 Ohm (the 80 uA peak had fallen with the lower OUT1 pole: 50
+    Ohm gave 165 MHz and a peak of 6.11 kOhm at slow_hot, 60 Ohm 159 MHz and 6.08).
+- State (`signoff sim signoff/jortia.toml ... --samples 0`, extracted, before the whole run):
+  linearity_hot 0.18 %, echo_pair_80ua 1.07 % (slow_hot) and 0.48 % (slow_cold), bandwidth 158.8
+  MHz, pulse_response 6.08 kOhm at slow_hot, psrr 32.3 dB, noise 2.98 pA/rtHz; the whole run's
+  figures are in README.md.
+- Edges of the class, printed by the echo bench and not judged: a second echo 30 ns after the first,
+  0.87 % at slow_hot; a third full-scale echo 100 ns after the second, 17.8 % at slow_hot (0.02 % at
+  slow_cold): three falls of VS2 (~1.05 V) take X under M1C's edge at 125 C. The ports state it.
