@@ -1,8 +1,8 @@
-# A part just inside the window's lower edge (4.291279 kOhm for k = 2.034, alpha = 0.0102):
-# R_mid = 4.2913 (5e-6 relative inside). Only the codes the procedure asks for are measured.
-# code* = (209.762/4.2913 - 34.034)/0.9898 = (48.88076 - 34.034)/0.9898 = 14.9998 -> 15
-# R(15) = 4.2913*48.881/41.9524 = 5.000025 > 5 -> try 14: 4.2913*47.8912/41.9524 = 4.898778
-# |+0.000025| < |-0.101222| -> keep 15.
-# Expected: exit 0, code 15 at 5.000025 kOhm, codes asked 8, 15, 14.
+# A part just inside the window's lower edge (4.299661 kOhm for k = 2.633, alpha = 0.0098):
+# R_mid = 4.2997 (9e-6 relative inside). Only the codes the procedure asks for are measured.
+# code* = (212.773/4.2997 - 34.633)/0.9902 = (49.48555 - 34.633)/0.9902 = 14.9995 -> 15
+# R(15) = 4.2997*49.486/42.5546 = 5.000046 > 5 -> try 14: 4.2997*48.4958/42.5546 = 4.899997
+# |+0.000046| < |-0.100003| -> keep 15.
+# Expected: exit 0, code 15 at 5.000046 kOhm, codes asked 8, 15, 14.
 part = "edge-low"
-measured = { 8 = 4.2913, 15 = 5.000025, 14 = 4.898778 }
+measured = { 8 = 4.2997, 15 = 5.000046, 14 = 4.899997 }
