@@ -8,7 +8,7 @@ CONFIGS := signoff/jortia.toml $(DRAWN:%=signoff/%.toml)
 # signoff runs the command benches with the python3 on PATH: the environment's.
 SIGNOFF := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff
 
-.PHONY: venv sim layout extract test schematic recovery constants results datasheet datasheet-curves yield clean
+.PHONY: venv sim layout extract test schematic recovery constants results datasheet datasheet-curves yield clean wells
 
 # The packages the project imports: numpy, scipy, matplotlib, pytest.
 venv: $(VENV)/.installed
@@ -25,6 +25,11 @@ sim: venv
 # The drawn core: build/gds/CELL.gds for each drawn block, one klayout.db run a cell.
 layout:
 	for c in $(DRAWN); do $(PYTHON_EXE) layout/draw.py $$c || exit 1; done
+
+# circuits/tia_wells.sp, the n-well junctions that no extracted netlist holds (signoff/pending),
+# regenerated from the wells that layout/draw.py draws.
+wells:
+	$(PYTHON_EXE) layout/wells.py
 
 # The drawn core extracted (build/extracted/CELL.spice), for the trim constants and their test.
 extract: layout

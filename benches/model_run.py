@@ -193,7 +193,7 @@ def gain2_deck(op: dict) -> str:
     v = "i(vx) i(vs) i(vo)"
     return ("Xbias iref vbn vbnc1 vbpb vbpc vbpx vbk vbf vdd 0 tia_bias\nVDD vdd 0 {vdd}\nIREF vdd iref 50u\n"
             "VGP vbp vbpb dc 0 ac 0\nXg2 x vs2 out1 vbp vbpc vbk n5 vdd 0 tia_gain2\n"
-            f"{WELLS}Xwells vs2 n5 w_out 0 tia_wells\n"
+            f"{WELLS}Xwells vs2 n5 w_out 0 tia_wells\nXkeep vs2 out1 vbn vdd 0 tia_keep\n"
             f"VX x 0 dc {op['v(xdut.x)']!r}\nVS vs2 0 dc {op['v(xdut.vs2)']!r}\n"
             f"VO out1 0 dc {op['v(xdut.out1)']!r}\nHS ss 0 VS 1\nHO so 0 VO 1\n.control\nop\n" + WR
             + sweep(src, "vx", "g2_ac_vx.txt", v) + sweep(src, "vs", "g2_ac_vs.txt", v)
@@ -207,7 +207,7 @@ CODES = (0, 8, 15)
 
 def cfb_deck(op: dict, vdd: float) -> str:
     src = ["vin", "vs"]
-    body = ("Xcfb in vs2 t0 t1 t2 t3 0 tia_cfb\nVDD vdd 0 {vdd}\n"
+    body = ("Xtrim t0 t1 t2 t3 g0 g1 g2 g3 0 tia_trim\nXcfb in vs2 g0 g1 g2 g3 0 tia_cfb\nVDD vdd 0 {vdd}\n"
             f"VIN in 0 dc {op['v(in)']!r}\nVS vs2 0 dc {op['v(xdut.vs2)']!r}\nHS ss 0 VS 1\n"
             "VT0 t0 0 0\nVT1 t1 0 0\nVT2 t2 0 0\nVT3 t3 0 0\n.control\n" + WR)
     for code in CODES:
@@ -232,7 +232,7 @@ def follower_deck(op: dict) -> str:
 def servo_deck(op: dict) -> str:
     src = ["vs", "vb"]
     ac = "ac dec 20 10 100meg"
-    body = (BIAS + "Xservo vs2 vb1 x vbn vbp vbpc vdd 0 tia_servo\n"
+    body = (BIAS + "Xservo vs2 vb1 x vbn vbp vbpc vbk vdd 0 tia_servo\n"
             f"VS vs2 0 dc {op['v(xdut.vs2)']!r}\nVX x 0 dc {op['v(xdut.x)']!r}\n"
             f"VB vb1 0 dc {op['v(xdut.vb1)']!r}\nHB sb 0 VB 1\n.control\nop\nprint v(xservo.vc)\n" + WR)
     for s in src:

@@ -44,7 +44,7 @@ def instance_terms(cells):
             subckts[name].append((w[0].lower(), nets[-1], nets[:-1]))
     blocks = {c: b for b, c in (("xin", "tia_input"), ("xg2", "tia_gain2"), ("xcfb", "tia_cfb"),
                                 ("xfol", "tia_follower"), ("xservo", "tia_servo"), ("xbias", "tia_bias"),
-                                ("xclamp", "tia_clamp"))}
+                                ("xclamp", "tia_clamp"), ("xtrim", "tia_trim"), ("xkeep", "tia_keep"))}
     out = {}
     for cell, block in blocks.items():
         for inst, model, nets in subckts.get(cell, []):

@@ -9,7 +9,7 @@ from benches.ngshared import ERROR
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-CELLS = ["tia_bias", "tia_servo", "tia_input", "tia_gain2", "tia_cfb", "tia_follower", "tia_clamp", "jortia"]
+CELLS = ["tia_bias", "tia_servo", "tia_input", "tia_gain2", "tia_cfb", "tia_follower", "tia_clamp", "tia_trim", "tia_keep", "jortia"]
 
 
 # The drawn core, as `signoff extract` writes it (build/extracted/CELL.spice; make constants).

@@ -1,6 +1,6 @@
 * tia_servo: the low-frequency path of jortia (R4, R11). A PI servo compares VS2 (low-passed) with
 * VREF, M5C's saturation edge less ~0.1 V, and drives VB1, the foot of Rbias1, through a follower.
-.subckt tia_servo VS2 VB1 X VBN VBP VBPC VDD VSS
+.subckt tia_servo VS2 VB1 X VBN VBP VBPC VBK VDD VSS
 * Sense low-pass: 250 kOhm, 0.4 pF to VDD: 1.6 MHz, far above the servo's crossover; light on VS2 (F14).
 XRS   VS2  VS2F VSS rppd w=0.5u l=481u b=0
 XCS   VS2F VDD  cap_cmim w=16.3u l=16.3u
@@ -36,8 +36,20 @@ XMBFI VB1  VBN  VSS  VSS  sg13_hv_nmos w=8u l=0.45u ng=1
 XCVB1 VB1  VSS  cap_cmim w=81.6u l=81.6u
 * Start-up detector: while X sits near VDD (M1 off, C_INT empty), MDET is off, MDS holds S low and MSU
 * feeds MLIM's ~3 uA into C_INT; in operation X stays >= 1.2 V below VDD and MSU is off.
-XMDET S    X    VDD  VDD  sg13_hv_pmos w=1u l=1u ng=1
-XMDS  S    VBN  VSS  VSS  sg13_hv_nmos w=1u l=2u ng=1
+* MDET's gate sees X through RDG, and MDG1-2 (two PMOS diodes from VDD, W/L 8) hold that gate
+* ~2.2-2.5 V under VDD when X floors on an overload (~13 uA through RDG): |Vgs| of MDET under the kit's
+* 3.3 V (R17; was 3.58 V). At rest X is 1.3-1.5 V under VDD, under the diodes' knee: RDG carries nA.
+XRDG  X    GD   VSS  rppd w=0.5u l=192u b=0
+XMDG1 GD1  GD1  VDD  VDD  sg13_hv_pmos w=4u l=0.5u ng=1
+XMDG2 GD   GD   GD1  VDD  sg13_hv_pmos w=4u l=0.5u ng=1
+XMDET S    GD   VDD  VDD  sg13_hv_pmos w=1u l=1u ng=1
+* MDSC: cascode on MDS, gate on VBPC (~VDD - 1.2 V): in operation S sits at VDD and MDS alone carried
+* it all (3.59 V at fast_cold); now MDS keeps ~1 V and MDSC the rest. MDSL: a PMOS over them, gate on
+* VBK (~1 V), so that S stops ~1.7 V over VSS when MDET is off (MDET's Vds and MSU's Vgb ~2 V; were
+* 3.59 V); MSU is fully on there. No NMOS gate sits on S: it rests at VDD.
+XMDSL SS   VBK  S    VDD  sg13_hv_pmos w=1u l=1u ng=1
+XMDSC SS   VBPC SD   VSS  sg13_hv_nmos w=1u l=1u ng=1
+XMDS  SD   VBN  VSS  VSS  sg13_hv_nmos w=1u l=2u ng=1
 XMLIM NL   VBP  VDD  VDD  sg13_hv_pmos w=1.5u l=1u ng=1
 XMSU  NI   S    NL   VDD  sg13_hv_pmos w=1u l=0.5u ng=1
 .ends tia_servo

@@ -31,7 +31,7 @@ HEADER = header(extracted=True)
 def cfb_capacitance(folder: Path) -> dict:
     lines = [HEADER, "VS vs2 0 dc 2.5 ac 1", "VI in 0 dc 0.8",
              *(f"VT{b} t{b} 0 0" for b in range(4)),
-             "X1 in vs2 t0 t1 t2 t3 0 tia_cfb", ".control"]
+             "XT t0 t1 t2 t3 g0 g1 g2 g3 0 tia_trim", "X1 in vs2 g0 g1 g2 g3 0 tia_cfb", ".control"]
     for code in (0, 15):
         lines += [trim_bits(code), "ac lin 1 10meg 10meg",
                   f"let c{code} = imag(-i(vs))/(2*pi*10e6)", f'echo "c{code} = $&c{code}"']
