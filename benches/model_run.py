@@ -451,8 +451,12 @@ def params_gain2(r: Runner, kt4: float) -> dict:
     i1m = int(np.argmin(np.abs(fb - 1e6)))
     g_lo, g_hi = np.real(yb[0]), np.real(yb[i1m])
     c_lo = np.imag(yb[0]) / (2 * np.pi * fb[0])
+    lo, hi = [-100, 0, 0, -100, 0, 1e-2], [100, 5, 5, 100, 1e3, 1e5]
     x0 = [g_lo * 1e6, 0.2, 0.2, -2.0, max(c_lo * 1e12 - 0.4, 0.1), 1e-3 / max(g_hi - g_lo, 1e-9)]
-    sol = least_squares(res, x0, bounds=([-100, 0, 0, -100, 0, 1e-2], [100, 5, 5, 100, 1e3, 1e5]))
+    # A start outside the bounds (e.g. VS2's conductance at 1 MHz hardly above its DC value, which
+    # sends the last guess past 1e5) is moved onto them: it is only where the search begins.
+    x0 = list(np.clip(x0, np.nextafter(lo, hi), np.nextafter(hi, lo)))
+    sol = least_squares(res, x0, bounds=(lo, hi))
     if not sol.success:
         raise BenchError(f"fit VS2 (tia_gain2): {sol.message}")
     go5, c_vs2, c_vsd, r_vsd, c_vsl, r_vsl = sol.x * scale

@@ -20,9 +20,9 @@ K, ALPHA = constants.K, constants.ALPHA
 
 # file: (exit status, code, |Z_T| at the code, codes measured in order, error type)
 EXPECT = {
-    "nominal": (0, 7, 4.97332, [8, 7], None),
-    "edge_low": (0, 15, 5.000046, [8, 15, 14], None),
-    "edge_high": (0, 0, 4.999716, [8, 0, 1], None),
+    "nominal": (0, 7, 5.03451, [8, 7, 6], None),
+    "edge_low": (0, 15, 5.00006, [8, 15, 14], None),
+    "edge_high": (0, 0, 4.999978, [8, 0, 1], None),
     "model_given": (0, 4, 5.041667, [8, 4, 3], None),
     "out_of_window_low": (1, None, None, [8], "OutOfWindow"),
     "out_of_window_high": (1, None, None, [8], "OutOfWindow"),
@@ -112,26 +112,29 @@ def test_missing_file_exits_2(tmp_path):
 # ---- the function with a tester's callable -----------------------------------------------------
 
 def test_nominal_part_defaults_from_constants():
-    """R_mid of tt (5.0918 kOhm, the last signoff run, extracted core: production code 7), on the model."""
-    measure = model(5.0918)
+    """R_mid of tt (5.1529 kOhm: Z_T(code 8) of the extracted core at tt, 27 C, 3.3 V in
+    trim/constants.py's docstring; production code 7), on the model."""
+    measure = model(5.1529)
     code, report = production_trim(measure)
     assert isinstance(report, TrimReport) and report.accepted
     assert (report.target_kohm, report.k, report.alpha, report.tol) == (constants.TARGET_KOHM, K, ALPHA, 0.025)
     assert code == 7 and type(code) is int
-    assert report.steps == [(8, 5.0918), (7, pytest.approx(4.973319, rel=1e-6))]
-    assert measure.calls == [8, 7]
-    assert report.r_mid_kohm == 5.0918 and report.rt_kohm == pytest.approx(4.973319, rel=1e-6)
-    assert report.solved_code == pytest.approx(7.225191, abs=1e-6) and report.predicted_code == 7
-    assert report.window_kohm == pytest.approx((4.299661, 6.143649), rel=1e-6)
+    assert report.steps == [(8, 5.1529), (7, pytest.approx(5.034505, rel=1e-6)),
+                            (6, pytest.approx(4.916111, rel=1e-6))]
+    assert measure.calls == [8, 7, 6]
+    assert report.r_mid_kohm == 5.1529 and report.rt_kohm == pytest.approx(5.034505, rel=1e-6)
+    assert report.solved_code == pytest.approx(6.708555, abs=1e-6) and report.predicted_code == 7
+    assert report.window_kohm == pytest.approx((4.307248, 6.126027), rel=1e-6)
     assert report.error_kind is None and report.message == ""
 
 
-@pytest.mark.parametrize("r_mid, code, rt", [(4.59, 12, 5.017218), (5.5917, 3, 4.941136),
-                                             (4.8703, 9, 4.983627), (5.0816, 7, 4.963357)])
+@pytest.mark.parametrize("r_mid, code, rt", [(4.6512, 11, 4.971802), (5.6532, 3, 5.003752),
+                                             (4.8703, 9, 4.982201), (5.0816, 7, 4.964844)])
 def test_model_parts(r_mid, code, rt):
-    """R_mid of fast_cold and slow_hot of the last signoff run (extracted core; production codes 12
-    and 3), and of two mismatch samples at tt (samples 10 and 14) from the earlier run at 6f3466d,
-    not rerun yet, on the model."""
+    """R_mid of fast_cold and slow_hot from `signoff sim signoff/jortia.toml trim --corner C
+    --samples 0` on issue 11's circuit (trim at 27 C, 3.3 V; the bench's production codes 11 and 3),
+    and of two mismatch samples at tt (samples 10 and 14) from the earlier run at 6f3466d, not rerun
+    yet, on the model."""
     got, report = production_trim(model(r_mid))
     assert got == code and report.rt_kohm == pytest.approx(rt, rel=1e-6)
     assert abs(report.rt_kohm / 5.0 - 1) <= 0.025
@@ -160,10 +163,10 @@ def test_failed_measurement_gets_no_code(bad):
             if isinstance(bad, Exception):
                 raise bad
             return bad
-        return 5.0918
+        return 5.1529
     code, report = production_trim(measure)
     assert code is None and report.error_kind == "measurement failed"
-    assert report.steps == [(8, 5.0918)] and "code 7" in report.message
+    assert report.steps == [(8, 5.1529)] and "code 7" in report.message
     assert "error: MeasurementFailed: measurement at code 7" in report.text()
 
 
@@ -179,11 +182,11 @@ def test_predicted_code_is_the_one_measured_after_mid():
 
 
 def test_report_text():
-    _, ok = production_trim(model(5.0918), part="lot 7 die 12")
+    _, ok = production_trim(model(5.1529), part="lot 7 die 12")
     text = ok.text()
     assert text.splitlines()[0] == "production trim: ACCEPT, code 7"
-    assert "part: lot 7 die 12" in text and "R_mid window: 4.29966 to 6.14365 kOhm" in text
-    assert "steps (code: kOhm): 8: 5.0918, 7: 4.97332" in text
+    assert "part: lot 7 die 12" in text and "R_mid window: 4.30725 to 6.12603 kOhm" in text
+    assert "steps (code: kOhm): 8: 5.1529, 7: 5.03451, 6: 4.91611" in text
     assert str(ok) == text
     assert not FIGURE_LINE.search(text), "the trim bench prints the report: no `name = number` lines"
     _, bad = production_trim(model(6.5))

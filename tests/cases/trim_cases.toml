@@ -338,7 +338,10 @@ fail = { code = 12, mode = "zero" }    # R(11) = 4.945 < 5 -> neighbour 12 is me
 expect_error = "measurement"
 expect_codes = [8, 11, 12]
 
-# ---- the extracted array: k = 2.034, alpha = 0.0102 (trim/constants.py) -----------------------
+# ---- the extracted array: k = 2.034, alpha = 0.0102 (trim/constants.py at 1f28d25) -------------
+# These cases give k and alpha themselves and read nothing from trim/constants.py (now k = 3.175,
+# alpha = 0.0098, whose cases are in tests/cases/production/): the figures below are those of the
+# extracted array and the signoff run at 1f28d25 that they name.
 # units(c) = 34.034 + 0.9898c, units(8) = 34.034 + 7.9184 = 41.9524, units(15) = 48.881.
 #   s0 = 34.034/41.9524 = 0.811253, s15 = 48.881/41.9524 = 1.165154;
 #   window = [5*41.9524/48.881, 5*41.9524/34.034] = [209.762/48.881, 209.762/34.034] = [4.291279, 6.163307].

@@ -1,2 +1,2 @@
 # A measurement that is not a number. Expected: exit 2, no code.
-measured = { 8 = "5.0918 kOhm", 7 = 4.97332 }
+measured = { 8 = "5.1529 kOhm", 7 = 5.03451 }

@@ -1,12 +1,11 @@
-# A nominal part: the extracted core's model at tt, 27 C, 3.3 V (R_mid = Z_T(code 8) = 5.0918 kOhm,
-# trim/constants.py), every code measured. Model k = 2.633, alpha = 0.0098 (file gives none):
-#   units(c) = 34.633 + 0.9902c, units(8) = 42.5546; window = [212.773/49.486, 212.773/34.633]
-#   = [4.299661, 6.143649] kOhm; code* = (212.773/R_mid - 34.633)/0.9902.
-# measured(c) = 5.0918*units(c)/42.5546, to 5 decimals.
-# code* = (212.773/5.0918 - 34.633)/0.9902 = (41.78738 - 34.633)/0.9902 = 7.225 -> 7
-# R(7) = 4.97332 < 5 -> the neighbour is 8, already measured: R_mid 5.0918;
-# |-0.02668| < |+0.0918| -> keep 7 (-0.53 %).
-# Expected: exit 0, code 7 at 4.97332 kOhm, codes asked 8, 7.
+# A nominal part: the extracted core's model at tt, 27 C, 3.3 V (R_mid = Z_T(code 8) = 5.1529 kOhm,
+# trim/constants.py's docstring), every code measured. Model k = 3.175, alpha = 0.0098 (file gives none):
+#   units(c) = 35.175 + 0.9902c, units(8) = 43.0966; window = [215.483/50.028, 215.483/35.175]
+#   = [4.307248, 6.126027] kOhm; code* = (215.483/R_mid - 35.175)/0.9902.
+# measured(c) = 5.1529*units(c)/43.0966, to 5 decimals.
+# code* = (215.483/5.1529 - 35.175)/0.9902 = (41.81781 - 35.175)/0.9902 = 6.709 -> 7
+# R(7) = 5.03451 > 5 -> try 6: 4.91611; |+0.03451| < |-0.08389| -> keep 7 (+0.69 %).
+# Expected: exit 0, code 7 at 5.03451 kOhm, codes asked 8, 7, 6.
 part = "nominal-tt"
-measured = [4.14395, 4.26243, 4.38092, 4.4994, 4.61788, 4.73636, 4.85484, 4.97332,
-            5.0918, 5.21028, 5.32876, 5.44724, 5.56572, 5.6842, 5.80268, 5.92117]
+measured = [4.20574, 4.32414, 4.44253, 4.56093, 4.67932, 4.79772, 4.91611, 5.03451,
+            5.1529, 5.27129, 5.38969, 5.50808, 5.62648, 5.74487, 5.86327, 5.98166]

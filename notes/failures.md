@@ -266,3 +266,23 @@ or plain ngspice runs of the blocks at the time; the current figures are in READ
 - Edges of the class, printed by the echo bench and not judged: a second echo 30 ns after the first,
   0.87 % at slow_hot; a third full-scale echo 100 ns after the second, 17.8 % at slow_hot (0.02 % at
   slow_cold): three falls of VS2 (~1.05 V) take X under M1C's edge at 125 C. The ports state it.
+
+## F22 The n-wells not on VDD were in no netlist (review R22)
+- Symptom: M2's n-well on VS2 (967 um2, 125 um around, as layout/draw.py draws it) and M5C's on N5
+  carried a junction to the substrate that neither the schematic nor Magic's extraction holds; the
+  PMOS follower added a third, M6's on OUT. On VS2 it counts as C1.
+- Cause: Magic extracts no well diode, and the kit has no n-well device that LVS would match.
+- Fix: circuits/tia_wells.sp, the kit's ddnwpsub junction (area and side-wall capacitance, leakage)
+  sized from each well as drawn, written by layout/wells.py (make wells) and included by the top
+  cell, so that every deck, the model bench and trim/characterise.py count it. signoff/pending
+  keeps a 'tool:' row (nwell_junctions); tests/test_circuits.py checks the file against its
+  generator.
+- Effect (issue 11's circuit at f205626, trim/characterise.py at tt on the extracted core, and
+  `signoff sim signoff/jortia.toml pulse --corner slow_hot --samples 0`, each also on a copy with the
+  junctions commented out): k 2.62 -> 3.18 units of 125 fF (the wells ~0.55 units, ~70 fF; F23's
+  keeper adds as much again: 2.63 with the wells and no keeper), Z_T(code 8) at tt 5.086 -> 5.153
+  kOhm, pulse_response at slow_hot 6.011 -> 6.093 kOhm (limit 6.25, 2.5 % inside). The trim constants
+  are regenerated with them; the mid code's gain sits 1.3 % higher, so the trim lands one to two
+  codes lower (tt code 7, slow_hot 3, fast_cold 11 of 0-15: the reach holds). The untrimmed gain was
+  not re-centred (one fixed C1 unit fewer would move pulse_response ~2.4 % down, a redraw of the
+  array's common centroid); pulse_response keeps 2.5 % to its limit.
