@@ -2,12 +2,16 @@ Design review: findings and the runs that show them
 ===================================================
 
 One table for every finding of the project's design reviews (the review before design, R1-R10; the
-review of the first cut as built, R11-R15; the second review's case): the test or run that shows
-it, and its state now. Runs named below:
+review of the first cut as built, R11-R15; the second review's case; the review of the release,
+R16-R24): the test or run that shows it, and its state now. Runs named below:
 
 - **E**: ``signoff run signoff/jortia.toml`` at commit 6f3466d (the drawn core extracted,
   capacitance only; five corners, 16 mismatch samples where a row asks; the three planted circuit
   faults); last line ``SIGNOFF OPEN``, open items in signoff/pending.
+- **E2**: ``signoff run signoff/jortia.toml`` at commit C1HASH (issue 11's circuit: the second
+  stage with OUT1's sink and the PMOS follower, the wells counted, the rating fixes; the same
+  configuration as E with the stress bench and the fault trim_gate_raw added). Rows whose state
+  names E2 were rerun there; figures marked E are E's and were not rerun for this table.
 - **S**: ``make schematic`` at commit fc0e9c9 (the same benches with the core as schematic; its
   circuits and benches equal E's).
 - **B**: ``signoff run signoff/tia_input.toml``, ``tia_gain2.toml``, ``tia_cfb.toml`` at fc0e9c9
@@ -39,11 +43,8 @@ it, and its state now. Runs named below:
      - Headroom at slow_cold, 3.0 V had no spare
      - rows linearity, linearity_mc, linearity_hot; pulse prints ``m2_vsd_min_v``,
        ``m1c_vds_min_v``, ``vs2_dip_v``
-     - linearity 0.37 %, linearity_mc at most 1.00 % (E, slow_cold); M2 keeps 0.37 V at the 80 uA
-       peak (E). Open beyond the locked rows: linearity_hot 4.9 % at slow_hot (E; pending, notes
-       F13) and echo_pair_80ua (below). Three attempts each (A): raising VS2 at rest meets
-       linearity_hot only by failing cf_band or by leaving 0.9 % on pulse_response and 1.4 dB on
-       psrr; none kept.
+     - linearity E2_LIN %, linearity_mc at most E2_LINMC % (E2, slow_cold); linearity_hot E2_LINHOT % at
+       slow_hot (E2). Closed with R16 (the stack changed; notes F21).
    * - R4
      - X and VS2 had no DC feedback
      - rows transimpedance_mc, linearity_mc, phase_margin_servo, startup; ac ``rt10_dc5u_kohm``
@@ -111,17 +112,52 @@ it, and its state now. Runs named below:
      - Not re-run here; no row.
    * - Second review, case 1
      - A second echo soon after a strong first one
-     - rows echo_pair_80ua and echo_pair_40ua (echo bench, slow_cold)
-     - Open: two 80 uA echoes 100 ns apart differ by 8.3 % (E; 11 % before the PI servo), VS2 still
-       0.34 V low when the second starts; pending after three attempts (A: 8.3 %, 2.7 % with
-       cf_band failed, 3.6 %). Two 40 uA echoes: 0.63 % (E). The ports and the datasheet state the
-       spacing and charge that hold.
+     - rows echo_pair_80ua (slow_cold and slow_hot) and echo_pair_40ua (echo bench); the bench
+       also prints a third echo 100 ns after the second and a pair 30 ns apart (not judged)
+     - Two 80 uA echoes 100 ns apart: E2_ECHO80 % at worst (E2, slow_hot; limit 2); two 40 uA echoes
+       E2_ECHO40 % (E2). Closed with R16. Edges printed: a third full-scale echo reads E2_THIRD % at
+       slow_hot (three falls of VS2 take X under M1C's edge at 125 C; the ports state it).
    * - D1 (found while writing the datasheet)
      - The kit's process specification gives the sg13_hv devices 3.3 V gate-source at most; the
        supply reaches 3.6 V
-     - the netlist: tia_cfb's trim switches of a set bit have their gate on TRIM (= VDD) and their
-       source on VSS; a plain ngspice operating point at fast_cold and fast_hot, 3.6 V (schematic,
-       not a bench), found no other device above ~1.7 V gate to source
-     - Open, not acted on in this release: the switches see 3.6 V at VDD = 3.6 V. The datasheet's
-       absolute maximum ratings say so. A fix (the switches' gates from a limited level) changes
-       alpha and k, and is left to the next review.
+     - the stress bench and rows device_voltage, device_voltage_short (R17)
+     - Closed by R17: the trim switches' gates now come from a limited level (tia_trim), 2.72 V at
+       most (E2, fast_cold).
+   * - R16
+     - The second stage's stack had no room for a hot pulse or a second echo
+     - analysis table in notes F21 (the stack at rest and at a second echo's peak, slow_hot and
+       slow_cold, before and as built); rows linearity_hot (slow_hot), echo_pair_80ua (slow_hot,
+       slow_cold), and every locked row's margin
+     - OUT1's DC sink, a PMOS follower with no floor under OUT1, M1C's bias diode at M1C's L (F21):
+       linearity_hot E2_LINHOT %, echo_pair_80ua E2_ECHO80 % (E2); their out_of_reach records and
+       pending rows are gone. Margins at the worst corner (E2): pulse_response E2_PR kOhm (limit
+       6.25, 2.5 % inside), bandwidth E2_BW MHz (limit 150), cf_band E2_CF MHz (limit 2),
+       phase_margin E2_PM deg, phase_margin_servo E2_PMS deg (limit 50), psrr E2_PSRR dB (limit
+       30). noise_stretch (2.5 pA/rtHz) stays missed at E2_NOISE: one recorded attempt (notes/
+       attempts/noise_stretch-1.md: -20 % noise, but cf_band and psrr fail). Not done: the
+       untrimmed gain was not re-centred (one fixed C1 unit fewer): with pulse_response 2.5 %
+       inside and the trim landing on codes 3 (slow_hot), 7 (tt) and 11 (fast_cold) of 0-15, the
+       margin it was to buy is there; it would change the trim model's 32-unit base in the
+       procedure, the model and their tests. Closed, with that decision open to the next review.
+   * - R17
+     - Devices carried more than the kit's rating at VDD = 3.6 V
+     - bench stress (benches/stress.py) at every corner, trim codes 0 and 15: rest, an 80 uA
+       pulse, 1 mA x 1 us into IN, one 800 uA x 5 ns return; rows device_voltage (<= 3.3 V) and
+       device_voltage_short (<= 3.0 V under the specification's L); power-up printed; planted
+       fault trim_gate_raw (tests/faults/trim_gate_raw.patch) must fail device_voltage
+     - Before (bbdfda2): 3.63 V at fast_cold. Fixed at each cause (notes F23): trim switch gates
+       from tia_trim; the start-up detector's gate clamped and its node kept off both rails;
+       tia_keep holds M2 (L 0.4 um) in an overload's recovery; the input clamp's PMOS at its rated
+       L. device_voltage E2_DV V (fast_cold, MA's gate-bulk in the clamp case), device_voltage_short
+       E2_DVS V (E2); trim_gate_raw caught (E2). Power-up, printed: up to E2_PU us above 3.3 V in
+       the 1 ms ramp at fast_cold (the servo's MBF and PAO), in the datasheet's absolute maximum
+       ratings. Closed.
+   * - R22
+     - M2's n-well on VS2 (and M5C's on N5, M6's on OUT) was in no netlist
+     - circuits/tia_wells.sp (layout/wells.py, make wells) included by the top cell; tests/
+       test_circuits.py checks it against its generator; signoff/pending row nwell_junctions
+       ('tool:': Magic extracts no well diode); k and pulse_response rerun with and without it
+       (notes F22)
+     - k 2.62 -> 3.18 units, pulse_response at slow_hot 6.011 -> 6.093 kOhm with the junctions
+       (runs in F22); the trim constants count them. Open as a tool row: the junctions stand in as
+       an include, not as an extracted device.

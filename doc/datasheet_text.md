@@ -11,7 +11,8 @@ senses the voltage across C2 and returns a proportional current to the input, so
 Z_T = A_f (1 + C1/C2) R2 with no feedback resistor. A 4-bit binary code on C1 (pins TRIM3..0, set
 by the SoC's fuses) trims |Z_T| at 10 MHz to 5.0 kOhm; the trim procedure is part of the product
 (trim/procedure.py). The input stage, the second stage and the C1/C2 array are drawn
-(layout/draw.py); bias, servo, follower and clamp are schematic in this release.
+(layout/draw.py); bias, servo, follower, clamp, the trim gate limiter and the keeper are schematic
+in this release.
 
 ## Features
 
@@ -53,6 +54,8 @@ their own (no ESD device in circuits/).
 | item | figure | source |
 |---|---|---|
 | Gate-source voltage, sg13_hv NMOS (L >= 0.6 um) and PMOS (L >= 0.5 um) | 3.3 V maximum at 27 C | Process Specification, 2.4 HV-NMOS, 2.5 HV-PMOS, 2.6 HV-iNMOS |
+| Drain-source voltage, sg13_hv MOS | 3.3 V | the HV model card's header (the kit's ngspice models) |
+| Any terminal pair of a shorter sg13_hv MOS (NMOS L < 0.6 um, PMOS L < 0.5 um) | 3.0 V, the card's safe-operating-area parameters (VGS, VGD, VDS_MAX); the specification rates no shorter device | the HV model card |
 | Drain-source breakdown, sg13_hv NMOS / PMOS (10 x 0.45 / 10 x 0.4 um) | at least 5.3 V / at least 5.3 V in magnitude (a breakdown, not a rating) | Process Specification, 2.4 (BVDSSNHV045), 2.5 (BVDSSPHV04) |
 | MIM capacitor breakdown | at least 15 V | Process Specification, 2.12 (BVMIM) |
 | rppd current density | 1.2 mA per um of width (11 years at 105 C) | Process Specification, 2.8 (IMRPPD) |
@@ -61,11 +64,19 @@ their own (no ESD device in circuits/).
 | IN, current into the pin | 1 mA for 1 us (1 ns edges) is applied: IN stays at least {{row input_clamp worst}} V below VDD (row input_clamp) and at least {{row input_clamp_low worst}} V above VSS (row input_clamp_low), and returns to within 10 mV of rest {{figmax clamp.in_settle_us}} us after the current stops at worst (clamp bench, `in_settle_us`). No larger current or longer time is run. | clamp bench |
 | IN, one strong return | 800 uA for 5 ns (4 pC) is applied: IN peaks at {{figmax overload.in_max_v}} V at worst (overload bench, `in_max_v`, tt and slow_cold) | overload bench |
 
-The supply's upper end, 3.6 V (specification), is above the kit's 3.3 V gate-source maximum at 27 C.
-By the netlist, the trim switches of tia_cfb whose bit is set have their gate on TRIM (= VDD) and
-their source on VSS: at VDD = 3.6 V they see 3.6 V gate to source. This release does not limit the
-switches' gate voltage (an open finding of doc/design_review.rst); no bench of the run checks the
-other devices' gate-source voltages.
+The supply's upper end, 3.6 V (specification), is above the kit's 3.3 V. No device carries the
+whole supply: the stress bench (benches/stress.py) runs, at every corner and at trim codes 0 and 15,
+the rest state, an 80 uA pulse, 1 mA for 1 us into IN and one 800 uA x 5 ns return, each with its
+recovery, and takes the largest |Vgs|, |Vgd|, |Vgb| or |Vds| of every MOS. The largest is
+{{row device_voltage worst}} V at {{row device_voltage where}} (row device_voltage, limit 3.3 V; the
+kit's 3.3 V is stated at 27 C, and the bench applies it at every corner); over the devices shorter
+than the rated L it is {{row device_voltage_short worst}} V (row device_voltage_short, limit 3.0 V).
+Power-up is reported, not rated: in the power bench's two VDD ramps (0 to VDD in 1 us and in 1 ms,
+IREF 20 us late; the set TRIM pins follow VDD), a device spends at most
+{{figmax stress.powerup_over_us}} us above 3.3 V (stress bench, `powerup_over_us`; at fast_cold,
+3.6 V, in the 1 ms ramp: the servo's MBF and PAO, each back under 3.3 V at rest).
+A set TRIM pin at VDD drives no MOS gate: the switches' gates come from a resistor and a diode
+clamp (tia_trim), 2.5 to 2.8 V.
 
 ## Recommended operating conditions
 

@@ -286,3 +286,41 @@ or plain ngspice runs of the blocks at the time; the current figures are in READ
   codes lower (tt code 7, slow_hot 3, fast_cold 11 of 0-15: the reach holds). The untrimmed gain was
   not re-centred (one fixed C1 unit fewer would move pulse_response ~2.4 % down, a redraw of the
   array's common centroid); pulse_response keeps 2.5 % to its limit.
+
+## F23 Devices past the kit's rating at 3.6 V (review R17)
+- Symptom: the stress bench (`signoff sim signoff/jortia.toml stress --corner C --samples 0`, the
+  core extracted, issue 11's circuit at bbdfda2) read v_max_v 3.63 V at fast_cold and 3.64 V at
+  fast_hot (limit 3.3), v_max_short_v the same (limit 3.0). Offenders at fast_cold, by cause:
+  - the trim switches (L 0.45 um) of a set bit: gate on the TRIM pin, |Vgs| and |Vgd| 3.60-3.63 V;
+  - the start-up detector: MDET |Vsg| 3.58 V when X floors on an overload, MDS |Vds| 3.59 V at rest
+    (S at VDD over one device);
+  - M2 (L 0.4 um): |Vds| 3.27 V some 4 us after the clamp case's 1 mA x 1 us: the input's DC is a
+    few mV off, X rails high for microseconds until the servo recovers, M2 turns off, M5 pulls VS2
+    to VDD - 0.12 V while the sink MK pulls OUT1 to 0.22 V;
+  - the servo's MA: |Vgb| 3.48 V in the same recovery (its gate on VS2's low-pass);
+  - the input clamp's MCP (L 0.45 um): |Vgb| 2.99 V at rest at fast_hot, on the edge of 3.0 V.
+- Fix (kept):
+  1. tia_trim: each gate Gb from TRIMb through ~100 kOhm, held by three NMOS diodes at 2.46-2.76 V
+     over the corners (2.69 V at 3.6 V, fast_cold); no MOS gate on a TRIM pin. Switches 2.72 V.
+  2. tia_servo: MDET's gate through RDG with two PMOS diodes from VDD (|Vsg| <= ~2.2 V when X
+     floors); MDS under a cascode MDSC (gate VBPC) and a PMOS MDSL (gate VBK) that stops S at ~1.7 V
+     when MDET is off, so S never spans the rails. A first cut put an NMOS diode under S: its gate,
+     on S at VDD in operation, saw 3.59 V to its bulk.
+  3. tia_keep: MKP (PMOS 200/0.5 um, well on VDD, gate a PMOS diode drop under VDD) carries M5's
+     current from VS2 into OUT1 once VS2 rises ~0.25 V above rest: M2 2.62-2.84 V, MA 3.28 V at
+     fast_cold. Sizes: MKR W/L 1 gave M2 2.62 V but overload_recovery 1.20 % at slow_cold (0.28 %
+     without a keeper); W/L 2 gave 0.31 % but MA 3.35 V; W/L 1.4 gives 0.45 % and MA 3.28 V.
+     A clamp on VS2F (MCF, a PMOS from VS2F to VB1's node) held MA too but, with the keeper, put
+     overload_recovery at 2.20 % (the servo's sense clipped): removed.
+  4. tia_clamp: MCP 100/0.45 -> 110/0.5 um, the rated length (its gate-bulk voltage is static).
+- Attempts on M2 before the keeper (extracted core, fast_cold clamp case; none kept):
+  (a) a keeper with its gate on VBPC, W 100 um: M2 3.10 V, rt10 +5 %, pulse_response 6.19 kOhm at
+  slow_hot (VBPC leaves it ~0.6 V of |Vgs| at rest: on); W 300 um: M2 2.81 V, pulse_response 6.41;
+  (b) M2 at L 0.5 um (rated 3.3 V): 3.31 V, echo_pair_80ua 2.15 % at slow_hot, pulse_response 6.17.
+- State (`signoff run signoff/jortia.toml` at the commit README.md's table names): device_voltage
+  3.28 V at fast_cold (MA's gate-bulk, clamp case), device_voltage_short 2.78 V at slow_cold; every
+  locked row held. MA keeps 0.6 % to 3.3 V: its gate follows VS2's low-pass, and VS2 rests 0.6 V
+  under VDD at fast_cold, so its |Vgb| is 3.0 V at rest. Power-up (printed, not judged): devices
+  above 3.3 V for up to 109 us at fast_cold, in the 1 ms ramp at code 15 (the servo's MBF and PAO
+  109 us, MSU and MDSL ~100 us, the bias block's MPN2 99 us), each back under 3.3 V by the run's end;
+  107.6 us at fast_hot, 0.06 us at tt, none at the slow corners.
