@@ -61,7 +61,7 @@ constants: venv extract
 # Every bench of signoff/jortia.toml at its rows' corners and samples with the core as schematic
 # (not in CI), for the results table's comparison with the extracted core; exits non-zero while a row
 # is missed (signoff sim).
-BENCHES := ac noise trim pulse loop psrr power echo ambient overload clamp model
+BENCHES := ac noise trim pulse loop psrr power echo ambient overload clamp model stress
 schematic: venv
 	$(SIGNOFF) sim signoff/jortia.toml $(BENCHES) --schematic --out build/signoff/jortia-schematic
 
