@@ -8,7 +8,7 @@ R16-R24): the test or run that shows it, and its state now. Runs named below:
 - **E**: ``signoff run signoff/jortia.toml`` at commit 6f3466d (the drawn core extracted,
   capacitance only; five corners, 16 mismatch samples where a row asks; the three planted circuit
   faults); last line ``SIGNOFF OPEN``, open items in signoff/pending.
-- **E2**: ``signoff run signoff/jortia.toml`` at commit C1HASH (issue 11's circuit: the second
+- **E2**: ``signoff run signoff/jortia.toml`` at commit 913aa4c (issue 11's circuit: the second
   stage with OUT1's sink and the PMOS follower, the wells counted, the rating fixes; the same
   configuration as E with the stress bench and the fault trim_gate_raw added). Rows whose state
   names E2 were rerun there; figures marked E are E's and were not rerun for this table.
@@ -43,7 +43,7 @@ R16-R24): the test or run that shows it, and its state now. Runs named below:
      - Headroom at slow_cold, 3.0 V had no spare
      - rows linearity, linearity_mc, linearity_hot; pulse prints ``m2_vsd_min_v``,
        ``m1c_vds_min_v``, ``vs2_dip_v``
-     - linearity E2_LIN %, linearity_mc at most E2_LINMC % (E2, slow_cold); linearity_hot E2_LINHOT % at
+     - linearity 0.11 %, linearity_mc at most 0.16 % (E2, slow_cold); linearity_hot 0.14 % at
        slow_hot (E2). Closed with R16 (the stack changed; notes F21).
    * - R4
      - X and VS2 had no DC feedback
@@ -114,8 +114,8 @@ R16-R24): the test or run that shows it, and its state now. Runs named below:
      - A second echo soon after a strong first one
      - rows echo_pair_80ua (slow_cold and slow_hot) and echo_pair_40ua (echo bench); the bench
        also prints a third echo 100 ns after the second and a pair 30 ns apart (not judged)
-     - Two 80 uA echoes 100 ns apart: E2_ECHO80 % at worst (E2, slow_hot; limit 2); two 40 uA echoes
-       E2_ECHO40 % (E2). Closed with R16. Edges printed: a third full-scale echo reads E2_THIRD % at
+     - Two 80 uA echoes 100 ns apart: 1.14 % at worst (E2, slow_hot; limit 2); two 40 uA echoes
+       0.61 % (E2). Closed with R16. Edges printed: a third full-scale echo reads 18.0 % at
        slow_hot (three falls of VS2 take X under M1C's edge at 125 C; the ports state it).
    * - D1 (found while writing the datasheet)
      - The kit's process specification gives the sg13_hv devices 3.3 V gate-source at most; the
@@ -129,11 +129,11 @@ R16-R24): the test or run that shows it, and its state now. Runs named below:
        slow_cold, before and as built); rows linearity_hot (slow_hot), echo_pair_80ua (slow_hot,
        slow_cold), and every locked row's margin
      - OUT1's DC sink, a PMOS follower with no floor under OUT1, M1C's bias diode at M1C's L (F21):
-       linearity_hot E2_LINHOT %, echo_pair_80ua E2_ECHO80 % (E2); their out_of_reach records and
-       pending rows are gone. Margins at the worst corner (E2): pulse_response E2_PR kOhm (limit
-       6.25, 2.5 % inside), bandwidth E2_BW MHz (limit 150), cf_band E2_CF MHz (limit 2),
-       phase_margin E2_PM deg, phase_margin_servo E2_PMS deg (limit 50), psrr E2_PSRR dB (limit
-       30). noise_stretch (2.5 pA/rtHz) stays missed at E2_NOISE: one recorded attempt (notes/
+       linearity_hot 0.14 %, echo_pair_80ua 1.14 % (E2); their out_of_reach records and
+       pending rows are gone. Margins at the worst corner (E2): pulse_response 6.094 kOhm (limit
+       6.25, 2.5 % inside), bandwidth 153.1 MHz (limit 150), cf_band 1.75 MHz (limit 2),
+       phase_margin 71.7 deg, phase_margin_servo 69.8 deg (limit 50), psrr 32.9 dB (limit
+       30). noise_stretch (2.5 pA/rtHz) stays missed at 2.97 pA/rtHz: one recorded attempt (notes/
        attempts/noise_stretch-1.md: -20 % noise, but cf_band and psrr fail). Not done: the
        untrimmed gain was not re-centred (one fixed C1 unit fewer): with pulse_response 2.5 %
        inside and the trim landing on codes 3 (slow_hot), 7 (tt) and 11 (fast_cold) of 0-15, the
@@ -148,8 +148,8 @@ R16-R24): the test or run that shows it, and its state now. Runs named below:
      - Before (bbdfda2): 3.63 V at fast_cold. Fixed at each cause (notes F23): trim switch gates
        from tia_trim; the start-up detector's gate clamped and its node kept off both rails;
        tia_keep holds M2 (L 0.4 um) in an overload's recovery; the input clamp's PMOS at its rated
-       L. device_voltage E2_DV V (fast_cold, MA's gate-bulk in the clamp case), device_voltage_short
-       E2_DVS V (E2); trim_gate_raw caught (E2). Power-up, printed: up to E2_PU us above 3.3 V in
+       L. device_voltage 3.28 V (fast_cold, MA's gate-bulk in the clamp case), device_voltage_short
+       2.78 V (E2); trim_gate_raw caught (E2). Power-up, printed: up to 109 us above 3.3 V in
        the 1 ms ramp at fast_cold (the servo's MBF and PAO), in the datasheet's absolute maximum
        ratings. Closed.
    * - R22

@@ -89,7 +89,7 @@ clamp (tia_trim), 2.5 to 2.8 V.
 | Load on OUT | | 1 pF | | every bench |
 | Input pulse | 0 | | 80 uA, 5 ns, 1 ns edges | rows linearity, pulse_response |
 | DC input (dark current, ambient light) | | | 5 uA | ac bench, `rt10_dc5u_kohm` |
-| Spacing of two echoes of up to 40 uA (0.2 pC each) | 100 ns | | | row echo_pair_40ua |
+| Spacing of two echoes of up to 80 uA (0.4 pC each) | 100 ns | | | rows echo_pair_80ua, echo_pair_40ua; 30 ns printed by the echo bench |
 | TRIM3..0 | | the code of the trim procedure, static | | trim bench |
 
 ## Electrical characteristics
@@ -124,7 +124,7 @@ How each row is measured). The feedback factor is C2/(C2 + C_in) with C_in inclu
 photodiode (architecture, Stability), so a larger photodiode lowers the loop's crossover: bandwidth
 and phase margin hold for 0.5 pF only (rows bandwidth, phase_margin); no other value is run.
 
-**ADC load.** OUT is a source follower (gain A_f = {{fig ac.af_10mhz tt}} at 10 MHz, tt; ac bench
+**ADC load.** OUT is a PMOS source follower in an n-well on OUT (gain A_f = {{fig ac.af_10mhz tt}} at 10 MHz, tt; ac bench
 `af_10mhz`) loaded by 1 pF in every bench. Its idle level is {{figrange power.out_dc_v}} V over the
 corners (power bench) and a full-scale 80 uA pulse adds about 0.4 to 0.5 V (row pulse_response);
 the ADC's input range must hold both. No other load is run.
@@ -138,16 +138,17 @@ run by any bench. After each edge of a 1 uA step (1 us edges), a 40 uA probe's g
 
 **Echo spacing.** Two 40 uA, 5 ns echoes 100 ns apart: the second peak is within
 {{row echo_pair_40ua worst}} % of the first (row echo_pair_40ua, slow_cold, limit 2 %). Two full-scale
-(80 uA) echoes 100 ns apart are not held: {{row echo_pair_80ua worst}} % (row echo_pair_80ua, limit 2 %,
-open), because VS2 has not recovered from the first pulse ({{fig echo.vs2_pre80_v slow_cold}} V below
-its rest when the second starts, echo bench `vs2_pre80_v`). The charge that holds at 100 ns spacing
-is 0.2 pC an echo. One 800 uA, 5 ns return (4 pC) leaves the probe's gain within
-{{row overload_recovery worst}} % after 10 us (row overload_recovery, limit 2 %).
+(80 uA) echoes 100 ns apart: within {{row echo_pair_80ua worst}} % (row echo_pair_80ua, slow_cold and
+slow_hot, worst at {{row echo_pair_80ua where}}, limit 2 %); 30 ns apart, {{figmax echo.echo80_30ns_err_pct}} %
+(echo bench `echo80_30ns_err_pct`, not judged). A third full-scale echo 100 ns after the second is
+not held at 125 C: {{figmax echo.echo80_third_err_pct}} % at slow_hot (`echo80_third_err_pct`, not
+judged): three falls of VS2 take X under M1C's edge (notes/failures.md F21). One 800 uA, 5 ns return
+(4 pC) leaves the probe's gain within {{row overload_recovery worst}} % after 10 us (row
+overload_recovery, limit 2 %).
 
 **Linearity when hot.** Pulses up to 80 uA stay within {{row linearity worst}} % of a straight line at
-the slow corner, 3.0 V and -40 C (row linearity), but not at 125 C: {{row linearity_hot worst}} % at
-slow_hot (row linearity_hot, limit 2 %, open), where M2 runs short of headroom at the peak
-(notes/failures.md F13).
+the slow corner, 3.0 V and -40 C (row linearity), and within {{row linearity_hot worst}} % at slow_hot,
+3.0 V and 125 C (row linearity_hot, limit 2 %).
 
 **Start-up.** After VDD and IREF reach their final values, VS2 settles within 10 mV in at most
 {{row startup max}} us (row startup, worst at {{row startup where}}, limit 500 us; VDD ramps of 1 us and
