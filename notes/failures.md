@@ -324,3 +324,8 @@ or plain ngspice runs of the blocks at the time; the current figures are in READ
   above 3.3 V for up to 109 us at fast_cold, in the 1 ms ramp at code 15 (the servo's MBF and PAO
   109 us, MSU and MDSL ~100 us, the bias block's MPN2 99 us), each back under 3.3 V by the run's end;
   107.6 us at fast_hot, 0.06 us at tt, none at the slow corners.
+- Past the bench's case (plain ngspice on the extracted core at 913aa4c, fast_cold, code 0, one run
+  each, not a bench): 2 mA for 2 us into IN gives M2 2.72 V, MA's gate (VS2F) 3.28 V, MDET 2.18 V;
+  1 mA for 10 us gives M2 2.76 V and VS2F 3.29 V. The keeper holds VS2 at ~3.29-3.30 V whatever the
+  overload's size and length, so MA stays just under 3.3 V: its margin is the thinnest of the part,
+  and a lower clamp level for VS2F than the keeper's is the next step if the rating tightens.
