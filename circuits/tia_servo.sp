@@ -37,7 +37,7 @@ XCVB1 VB1  VSS  cap_cmim w=81.6u l=81.6u
 * Start-up detector: while X sits near VDD (M1 off, C_INT empty), MDET is off, MDS holds S low and MSU
 * feeds MLIM's ~3 uA into C_INT; in operation X stays >= 1.2 V below VDD and MSU is off.
 * MDET's gate sees X through RDG, and MDG1-2 (two PMOS diodes from VDD, W/L 8) hold that gate
-* ~2.2-2.5 V under VDD when X floors on an overload (~13 uA through RDG): |Vgs| of MDET under the kit's
+* ~2.2 V under VDD when X floors on an overload (~14 uA through RDG, fast_cold): |Vgs| of MDET under the kit's
 * 3.3 V (R17; was 3.58 V). At rest X is 1.3-1.5 V under VDD, under the diodes' knee: RDG carries nA.
 XRDG  X    GD   VSS  rppd w=0.5u l=192u b=0
 XMDG1 GD1  GD1  VDD  VDD  sg13_hv_pmos w=4u l=0.5u ng=1
@@ -45,8 +45,9 @@ XMDG2 GD   GD   GD1  VDD  sg13_hv_pmos w=4u l=0.5u ng=1
 XMDET S    GD   VDD  VDD  sg13_hv_pmos w=1u l=1u ng=1
 * MDSC: cascode on MDS, gate on VBPC (~VDD - 1.2 V): in operation S sits at VDD and MDS alone carried
 * it all (3.59 V at fast_cold); now MDS keeps ~1 V and MDSC the rest. MDSL: a PMOS over them, gate on
-* VBK (~1 V), so that S stops ~1.7 V over VSS when MDET is off (MDET's Vds and MSU's Vgb ~2 V; were
-* 3.59 V); MSU is fully on there. No NMOS gate sits on S: it rests at VDD.
+* VBK (~1 V), so that S stops a PMOS threshold over VBK (2.0-2.1 V at fast_cold) when MDET is off
+* (MDET's Vds and MSU's Vgb ~1.5 V; were 3.59 V); MSU is fully on there. No NMOS gate sits on S: it
+* rests at VDD.
 XMDSL SS   VBK  S    VDD  sg13_hv_pmos w=1u l=1u ng=1
 XMDSC SS   VBPC SD   VSS  sg13_hv_nmos w=1u l=1u ng=1
 XMDS  SD   VBN  VSS  VSS  sg13_hv_nmos w=1u l=2u ng=1
