@@ -161,3 +161,31 @@ R16-R24): the test or run that shows it, and its state now. Runs named below:
      - k 2.62 -> 3.18 units, pulse_response at slow_hot 6.011 -> 6.093 kOhm with the junctions
        (runs in F22); the trim constants count them. Open as a tool row: the junctions stand in as
        an include, not as an extracted device.
+   * - R18
+     - A 5 uA ambient step blinds the part for 10-20 us
+     - none yet: row ambient_step_5ua is not built
+     - Open: the DC path's large-signal route is the next piece of work; the current rows
+       ambient_step (1 uA) and overload_recovery hold (E2).
+   * - R19
+     - Recovery from one strong return overshoots
+     - none yet: row overload_window is not built
+     - Open, with R18. The keeper of R17 (tia_keep) moves the return's recovery: overload_recovery
+       0.45 % at slow_cold (E2; 0.28 % on the same circuit without the keeper, notes F23).
+   * - R20
+     - The Verilog-A model diverges in any transient
+     - none yet: row model_pulse is not built
+     - Open. The model bench's VS2 fit still allows a negative r_vsd; only its starting point was
+       held inside its bounds (it failed at fast_cold with the keeper's capacitance on VS2).
+   * - R21
+     - A tester's file with one line lost gives a wrong code
+     - none yet: the file checks are not built
+     - Open; tests/cases/production/ was recomputed for k 3.175 only.
+   * - R23
+     - Only the core is drawn, and IN is long
+     - none yet: the four other leaves (and now tia_trim and tia_keep) and the top are schematic
+     - Open.
+   * - R24
+     - The datasheet lacks what an integrator needs
+     - none yet
+     - Open; the datasheet now states the device ratings with their conditions and the power-up
+       figure (R17).
