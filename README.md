@@ -12,9 +12,10 @@ clamp and the PI servo that bring the part back from ambient steps, strong retur
 the production trim procedure and its entry point for a tester, the Verilog-A model (OpenVAF) with
 its parameters from block simulations at each corner, the datasheet (doc/datasheet.md), signoff in
 CI. Every device stays within the kit's rating at 3.6 V (the stress bench; the trim switches' gates
-from a limited level), and the second stage holds a hot full-scale pulse and a second echo. Open:
-one row of the project's own (signoff/pending): the n-well junctions that signoff's extraction
-cannot hold stand in as an include ('tool:').
+from a limited level), and the second stage holds a hot full-scale pulse and a second echo. Open
+(signoff/pending, the project's own keys): the n-well junctions that signoff's extraction cannot
+hold stand in as an include ('tool:'); the review of the release's findings not built yet (a 5 uA
+ambient step, the window after a strong return, the model in a transient, the whole macro drawn).
 
 ## Block diagram
 
@@ -82,8 +83,9 @@ tt figures marked * are from `signoff sim ... --corner tt --samples 0` (extracte
 
 'tt' is the figure at 27 C, 3.3 V where the row runs at tt; rows specified at other corners only
 (noise at slow_hot, linearity at slow_cold, the mismatch rows by sample) take it from `signoff sim`
-(marked *). The last line of the extracted run is `SIGNOFF PASS`; signoff/pending holds one row of
-the project's own (the n-well junctions, a 'tool:' row with its stand-in). The four planted circuit
+(marked *). The last line of the extracted run is `SIGNOFF PASS`; signoff/pending holds rows of the
+project's own only (the n-well junctions, a 'tool:' row with its stand-in, and the review findings
+not built yet). The four planted circuit
 faults are caught: Rbias1 with R2's line fails noise (5.95 pA/rtHz) and the model's own noise (5.92
 pA/rtHz); M5C left out fails cf_band (5.00 MHz); bit 0's switch gate on the raw TRIM0 pin fails
 device_voltage (3.64 V at fast_hot). The stretch rows bandwidth_stretch and noise_stretch are missed
