@@ -8,7 +8,7 @@ R16-R24): the test or run that shows it, and its state now. Runs named below:
 - **E**: ``signoff run signoff/jortia.toml`` at commit 6f3466d (the drawn core extracted,
   capacitance only; five corners, 16 mismatch samples where a row asks; the three planted circuit
   faults); last line ``SIGNOFF OPEN``, open items in signoff/pending.
-- **E2**: ``signoff run signoff/jortia.toml`` at commit 913aa4c (issue 11's circuit: the second
+- **E2**: ``signoff run signoff/jortia.toml`` at commit 913aa4c (the circuit of notes F21-F23: the second
   stage with OUT1's sink and the PMOS follower, the wells counted, the rating fixes; the same
   configuration as E with the stress bench and the fault trim_gate_raw added). Rows whose state
   names E2 were rerun there; figures marked E are E's and were not rerun for this table.

@@ -132,7 +132,7 @@ def test_nominal_part_defaults_from_constants():
                                              (4.8703, 9, 4.982201), (5.0816, 7, 4.964844)])
 def test_model_parts(r_mid, code, rt):
     """R_mid of fast_cold and slow_hot from `signoff sim signoff/jortia.toml trim --corner C
-    --samples 0` on issue 11's circuit (trim at 27 C, 3.3 V; the bench's production codes 11 and 3),
+    --samples 0` on the circuit at f205626 (trim at 27 C, 3.3 V; the bench's production codes 11 and 3),
     and of two mismatch samples at tt (samples 10 and 14) from the earlier run at 6f3466d, not rerun
     yet, on the model."""
     got, report = production_trim(model(r_mid))

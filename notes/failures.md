@@ -277,7 +277,7 @@ or plain ngspice runs of the blocks at the time; the current figures are in READ
   cell, so that every deck, the model bench and trim/characterise.py count it. signoff/pending
   keeps a 'tool:' row (nwell_junctions); tests/test_circuits.py checks the file against its
   generator.
-- Effect (issue 11's circuit at f205626, trim/characterise.py at tt on the extracted core, and
+- Effect (the circuit at f205626, trim/characterise.py at tt on the extracted core, and
   `signoff sim signoff/jortia.toml pulse --corner slow_hot --samples 0`, each also on a copy with the
   junctions commented out): k 2.62 -> 3.18 units of 125 fF (the wells ~0.55 units, ~70 fF; F23's
   keeper adds as much again: 2.63 with the wells and no keeper), Z_T(code 8) at tt 5.086 -> 5.153
@@ -289,7 +289,7 @@ or plain ngspice runs of the blocks at the time; the current figures are in READ
 
 ## F23 Devices past the kit's rating at 3.6 V (review R17)
 - Symptom: the stress bench (`signoff sim signoff/jortia.toml stress --corner C --samples 0`, the
-  core extracted, issue 11's circuit at bbdfda2) read v_max_v 3.63 V at fast_cold and 3.64 V at
+  core extracted, the circuit at bbdfda2) read v_max_v 3.63 V at fast_cold and 3.64 V at
   fast_hot (limit 3.3), v_max_short_v the same (limit 3.0). Offenders at fast_cold, by cause:
   - the trim switches (L 0.45 um) of a set bit: gate on the TRIM pin, |Vgs| and |Vgd| 3.60-3.63 V;
   - the start-up detector: MDET |Vsg| 3.58 V when X floors on an overload, MDS |Vds| 3.59 V at rest

@@ -3,10 +3,10 @@
 Row: noise_stretch (noise.in_50mhz_pa at slow_hot, at most 2.5 pA/rtHz; a stretch row). The
 extracted core reads 2.97 pA/rtHz; M5 (I_SS's source) gives 47 % of the noise power and OUT1's sink
 MK 16 % (noise bench breakdown, `signoff sim signoff/jortia.toml noise --corner slow_hot --samples 0`,
-issue 11's circuit before this attempt). Both are current sources whose noise current is 4kT*gamma*gm:
+the circuit at f205626 before this attempt). Both are current sources whose noise current is 4kT*gamma*gm:
 at the same current, a quarter of the W/L halves gm and the noise power.
 
-Edit (on a copy of the working tree of issue 11 with the keeper and the trim gate limiter; not kept):
+Edit (on a copy of the working tree at f205626, with the keeper and the trim gate limiter; not kept):
 
     tia_gain2:   XM5  w=1200u ng=60 -> w=300u ng=15 (l 2u);  XMK w=120u ng=10 -> w=30u ng=3 (l 2u)
     tia_bias:    XMP0, XMPN1, XMPN2 w=52u ng=2 -> w=13u ng=1;  XMKD w=12u -> 3u (the mirrors' ratios stay)
