@@ -13,7 +13,7 @@ XRT2 TRIM2 G2 VSS rppd w=0.5u l=192u b=0
 XRT3 TRIM3 G3 VSS rppd w=0.5u l=192u b=0
 * MD: three diode-connected NMOS from Gb to VSS, each ~0.8-1.0 V at a few uA (W/L = 10, weak to
 * moderate inversion), so that Gb stays under 3.0 V at 3.6 V (2.69 V) and over 2.4 V at 3.0 V; the
-* trim constants and every bench see the switches at this level. L = 1 um: the rated length.
+* trim constants and the top's benches see the switches at this level. L = 1 um: the rated length.
 XMD0A G0 G0 D0A VSS sg13_hv_nmos w=10u l=1u ng=2
 XMD0B D0A D0A D0B VSS sg13_hv_nmos w=10u l=1u ng=2
 XMD0C D0B D0B VSS VSS sg13_hv_nmos w=10u l=1u ng=2
