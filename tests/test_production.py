@@ -1,9 +1,11 @@
 """Tests of the production trim entry point (trim/production.py): the function with a tester's
-callable, and the command `python3 -m trim.production FILE` on the measurement files of
-tests/cases/production/ (each file's comments work its case by hand)."""
+callable, and the command `python3 -m trim.production FILE` on every measurement file of
+tests/cases/production/ (each file's comments work its case by hand and state its expected exit,
+`Expected: exit N`)."""
 from __future__ import annotations
 
 import math
+import os
 import re
 import subprocess
 import sys
@@ -12,13 +14,15 @@ from pathlib import Path
 import pytest
 
 from trim import constants, production_trim, window
-from trim.production import TrimReport, read_measurements, BadFile
+from trim.production import (PLAUSIBLE_KOHM, BadFile, ImplausibleValue, TrimReport,
+                              read_measurements)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "production"
 K, ALPHA = constants.K, constants.ALPHA
 
-# file: (exit status, code, |Z_T| at the code, codes measured in order, error type)
+# file: (exit status, code, |Z_T| at the code, codes measured in order, error type); the details of
+# some cases. Every file in CASES runs with the exit its comment states (expected_exit).
 EXPECT = {
     "nominal": (0, 7, 5.03451, [8, 7, 6], None),
     "edge_low": (0, 15, 5.00006, [8, 15, 14], None),
@@ -29,6 +33,9 @@ EXPECT = {
     "out_of_tolerance": (1, None, None, [8, 12, 13], "OutOfTolerance"),
     "missing_code": (1, None, None, [8, 12], "MeasurementFailed"),
     "nan_at_mid": (1, None, None, [], "MeasurementFailed"),
+    "nan_in_list": (1, None, None, [], "MeasurementFailed"),
+    "out_of_window_far_low": (1, None, None, [8], "OutOfWindow"),
+    "out_of_window_far_high": (1, None, None, [8], "OutOfWindow"),
     "malformed": (2, None, None, None, None),
     "unknown_key": (2, None, None, None, None),
     "bad_value": (2, None, None, None, None),
@@ -46,35 +53,77 @@ def model(r_mid, k=K, alpha=ALPHA):
     return measure
 
 
-def command(name):
+CASE_NAMES = sorted(p.stem for p in CASES.glob("*.toml"))
+
+
+def expected_exit(name):
+    """The exit a case file's leading comments state (`Expected: exit N`, once); None if none."""
+    comments = []
+    for line in (CASES / f"{name}.toml").read_text().splitlines():
+        if not line.startswith("#"):
+            break
+        comments.append(line)
+    found = re.findall(r"Expected: exit (\d)\b", "\n".join(comments))
+    return int(found[0]) if len(found) == 1 else None
+
+
+def command(name, cwd=ROOT):
     return subprocess.run([sys.executable, "-m", "trim.production", str(CASES / f"{name}.toml")],
-                          cwd=ROOT, capture_output=True, text=True, timeout=60)
+                          cwd=cwd, capture_output=True, text=True, timeout=60)
 
 
-def test_every_case_file_has_an_expectation():
-    assert sorted(p.stem for p in CASES.glob("*.toml")) == sorted(EXPECT)
+def test_case_files_and_details_agree():
+    assert CASE_NAMES and set(EXPECT) <= set(CASE_NAMES)
+    for name, (status, *_) in EXPECT.items():
+        assert expected_exit(name) == status, name
 
 
-@pytest.mark.parametrize("name", sorted(EXPECT))
+@pytest.mark.parametrize("name", CASE_NAMES)
 def test_command(name):
-    status, code, rt, steps, error = EXPECT[name]
+    status = expected_exit(name)
+    assert status in (0, 1, 2), f"{name}.toml states no `Expected: exit N` in its leading comments"
     out = command(name)
     assert out.returncode == status, out.stdout + out.stderr
     assert "Traceback" not in out.stderr
     assert not re.search(r"^code\s*=", out.stdout, re.M) or status == 0
     if status == 0:
         first, *rest = out.stdout.splitlines()
-        assert first == f"code = {code}"
-        assert rest[0] == f"production trim: ACCEPT, code {code}"
-        assert f"result: code {code}, {rt:.6g} kOhm" in out.stdout
+        assert rest[0] == f"production trim: ACCEPT, {first.replace(' = ', ' ')}"
         assert out.stderr == ""
     elif status == 1:
-        assert out.stdout.startswith("production trim: REJECT")
-        assert f"error: {error}: " in out.stdout
-        assert f"part rejected, no code: {error}: " in out.stderr
-    else:
+        assert out.stdout.startswith("production trim: REJECT") and "result:" not in out.stdout
+        assert "part rejected, no code: " in out.stderr
+    else:  # a file error: no code, no report, not a rejected part
         assert out.stdout == ""
         assert "cannot" in out.stderr and f"{name}.toml" in out.stderr
+        assert "rejected" not in out.stderr
+    if name not in EXPECT:
+        return
+    _, code, rt, steps, error = EXPECT[name]
+    if status == 0:
+        assert out.stdout.splitlines()[0] == f"code = {code}"
+        assert f"result: code {code}, {rt:.6g} kOhm" in out.stdout
+    elif status == 1:
+        assert f"error: {error}: " in out.stdout
+        assert f"part rejected, no code: {error}: " in out.stderr
+
+
+def test_command_from_another_directory(tmp_path):
+    """The file run as a script from elsewhere, and -m with the root on PYTHONPATH."""
+    case = str(CASES / "nominal.toml")
+    script = subprocess.run([sys.executable, str(ROOT / "trim" / "production.py"), case],
+                            cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert script.returncode == 0, script.stderr
+    assert script.stdout.splitlines()[0] == "code = 7" and script.stderr == ""
+    env = {k: v for k, v in os.environ.items() if k != "PYTHONPATH"} | {"PYTHONPATH": str(ROOT)}
+    module = subprocess.run([sys.executable, "-m", "trim.production", case],
+                            cwd=tmp_path, env=env, capture_output=True, text=True, timeout=60)
+    assert module.returncode == 0, module.stderr
+    assert module.stdout == script.stdout
+    bad = subprocess.run([sys.executable, str(ROOT / "trim" / "production.py"),
+                          str(CASES / "values_in_ohm.toml")],
+                         cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert bad.returncode == 2 and bad.stdout == "" and "Traceback" not in bad.stderr
 
 
 @pytest.mark.parametrize("name", [n for n, e in EXPECT.items() if e[0] != 2])
@@ -97,10 +146,19 @@ def test_missing_code_is_a_clear_measurement_failure():
     assert "holds no measured |Z_T| for code 11" in out.stderr
 
 
-@pytest.mark.parametrize("name", ["malformed", "unknown_key", "bad_value"])
+@pytest.mark.parametrize("name", [n for n in CASE_NAMES
+                                  if expected_exit(n) == 2 and n != "bad_model"])
 def test_unreadable_files_raise_badfile(name):
+    """Every file error but bad_model (alpha out of range: the function's ValueError) is the reader's."""
     with pytest.raises(BadFile):
         read_measurements(CASES / f"{name}.toml")
+
+
+def test_plausible_band_splits_units_from_parts():
+    """kOhm of any part near the target inside; the same in Ohm or MOhm outside (a factor 1000)."""
+    lo, hi = PLAUSIBLE_KOHM
+    for kohm in (3.9, 4.307248, 5.0, 6.126027, 6.3):
+        assert lo < kohm < hi and not lo < kohm * 1e3 < hi and not lo < kohm * 1e-3 < hi
 
 
 def test_missing_file_exits_2(tmp_path):
@@ -198,6 +256,31 @@ def test_report_text():
 def test_bad_arguments_raise(kwargs):
     with pytest.raises(ValueError):
         production_trim(lambda code: 5.0, **kwargs)
+
+
+@pytest.mark.parametrize("target", [5000.0, 0.005, math.inf, math.nan])
+def test_target_in_other_units_raises(target):
+    measure = model(5.1529)
+    with pytest.raises(ImplausibleValue, match="target"):
+        production_trim(measure, target=target)
+    assert measure.calls == []
+
+
+@pytest.mark.parametrize("scale, at", [(1e3, 8), (1e-3, 8), (1e3, 7)])
+def test_measure_in_other_units_raises_not_rejects(scale, at):
+    """A tester's callable in Ohm or MOhm (at code 8, or only at a later code) is the caller's
+    error (ImplausibleValue, a ValueError), never a rejected part."""
+    nominal = model(5.1529)
+    measure = lambda code: nominal(code) * (scale if code == at else 1.0)
+    with pytest.raises(ImplausibleValue, match=f"at code {at}") as info:
+        production_trim(measure)
+    assert isinstance(info.value, ValueError)
+
+
+@pytest.mark.parametrize("r_mid", [3.9, 6.3])
+def test_plausible_part_out_of_window_is_rejected(r_mid):
+    code, report = production_trim(model(r_mid))
+    assert code is None and report.error_type == "OutOfWindow"
 
 
 def test_trim_bench_calls_the_production_entry_point():

@@ -12,15 +12,17 @@ From Python, with the tester's measurement (|Z_T| at 10 MHz in kOhm with TRIM3..
 
 From a shell, with the tester's measurements in a TOML file:
 
-    python3 -m trim.production FILE
+    python3 -m trim.production FILE             # from the project root (or with it on PYTHONPATH)
+    python3 path/to/trim/production.py FILE     # from any directory
 
-FILE holds `measured`, |Z_T| in kOhm by code, either a list (index = code, 0..15; a list shorter
-than 16 lacks the codes past its end) or a table (`measured = { 8 = 5.04, 7 = 4.92 }`), as in
-tests/cases/trim_cases.toml; optional `part` (a name for the report) and `target`, `k`, `alpha`
-(default: trim/constants.py). The procedure (trim/procedure.py) asks the file for the codes it
-needs; a code the file lacks is a failed measurement.
+FILE holds `measured`, |Z_T| in kOhm by code, either a list of exactly 16 values (index = code,
+0..15) or a table (`measured = { 8 = 5.04, 7 = 4.92 }`) of the codes measured, which must include
+code 8; optional `part` (a name for the report) and `target`, `k`, `alpha` (default:
+trim/constants.py). The procedure (trim/procedure.py) asks the file for the codes it needs; a code
+the table lacks, or a nan, is a failed measurement. Every value and the target must lie in
+PLAUSIBLE_KOHM (a gain in Ohm or MOhm is a file error, not a rejected part).
 Prints `code = N` and the report (exit 0), or the report of a rejected part and its error (exit 1),
-or why the file cannot be read (exit 2).
+or why the file cannot be read or used (exit 2; no code, no report).
 """
 from __future__ import annotations
 
@@ -32,14 +34,33 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
 
+if __name__ == "__main__" and not __package__:  # run as a file: python3 path/to/trim/production.py
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))  # the project root, for package trim
+    __package__ = "trim"
+
 from . import constants
 from .procedure import (CODE_MAX, CODE_MID, CODE_MIN, MeasurementFailed, OutOfTolerance,
                         OutOfWindow, TrimError, solve_code, trim, window)
 
 TOL = 0.025  # architecture, "Trim (production procedure)": at most 2.5 % from target after refinement
+# Plausible |Z_T| and target, kOhm: a factor 30 (about sqrt(1000)) either side of the design target.
+# A gain near 5 kOhm written in Ohm or MOhm is a factor 1000 off and falls outside; a part out of
+# the trim window (R_mid 4.31 to 6.13 kOhm) but inside the band, as 3.9 or 6.3, stays a rejected part.
+PLAUSIBLE = 30.0
+PLAUSIBLE_KOHM = (constants.TARGET_KOHM / PLAUSIBLE, constants.TARGET_KOHM * PLAUSIBLE)
 
 ERROR_KINDS = {OutOfWindow: "out of window", OutOfTolerance: "out of tolerance",
                MeasurementFailed: "measurement failed"}
+
+
+class ImplausibleValue(ValueError):
+    """A target or a measured |Z_T| outside PLAUSIBLE_KOHM: a unit mistake (Ohm, MOhm), not a part."""
+
+
+def implausible(value: float) -> bool:
+    """A finite, positive number outside PLAUSIBLE_KOHM (nan, inf and <= 0 are failed measurements)."""
+    lo, hi = PLAUSIBLE_KOHM
+    return math.isfinite(value) and value > 0.0 and not lo <= value <= hi
 
 
 @dataclass
@@ -103,13 +124,33 @@ def production_trim(measure: Callable[[int], float], *, target: float = constant
     measure(code) returns |Z_T(10 MHz)| in kOhm with TRIM3..0 = code (the tester's callable, or the
     trim bench's simulation). The procedure is trim.procedure.trim; a TrimError (out of window, out
     of tolerance, a failed measurement) becomes a rejected part with its reason in the report.
-    Arguments out of range (alpha outside [0, 1), k <= -32, target <= 0, tol < 0) raise ValueError.
+    Arguments out of range (alpha outside [0, 1), k <= -32, tol < 0) raise ValueError; a target,
+    or a finite positive measure(code), outside PLAUSIBLE_KOHM raises ImplausibleValue (a
+    ValueError: kOhm expected), never a rejected part.
     """
+    lo, hi = PLAUSIBLE_KOHM
+    if not lo <= target <= hi:
+        raise ImplausibleValue(f"target = {target!r} kOhm outside the plausible {lo:.4g} to {hi:.4g} kOhm "
+                               f"(a target in Ohm or MOhm?)")
+
+    def checked(code: int):
+        value = measure(code)
+        try:
+            number = float(value)
+        except (TypeError, ValueError):
+            return value  # the procedure reports it as a failed measurement
+        if implausible(number):
+            raise ImplausibleValue(f"measured |Z_T| = {number!r} kOhm at code {code} outside the plausible "
+                                   f"{lo:.4g} to {hi:.4g} kOhm (values in Ohm or MOhm?)")
+        return value
+
     report = TrimReport(target_kohm=target, tol=tol, k=k, alpha=alpha,
                         window_kohm=window(target, k, alpha), part=part)
     try:
-        result = trim(measure, target=target, k=k, alpha=alpha, tol=tol)
+        result = trim(checked, target=target, k=k, alpha=alpha, tol=tol)
     except TrimError as exc:
+        if isinstance(exc.__cause__, ImplausibleValue):  # trim() wraps what measure raised
+            raise exc.__cause__ from None
         report.steps = list(exc.steps)
         report.error_type = type(exc).__name__
         report.error_kind = next(v for t, v in ERROR_KINDS.items() if isinstance(exc, t))
@@ -140,6 +181,16 @@ def _number(value, what: str) -> float:
     return float(value)
 
 
+def _kohm(value, what: str) -> float:
+    """A measured |Z_T|: a number within PLAUSIBLE_KOHM, or nan, inf, <= 0 (failed measurements)."""
+    number = _number(value, what)
+    if implausible(number):
+        lo, hi = PLAUSIBLE_KOHM
+        raise BadFile(f"{what} = {number!r} kOhm outside the plausible {lo:.4g} to {hi:.4g} kOhm "
+                      f"(values in Ohm or MOhm?)")
+    return number
+
+
 def read_measurements(path: Path) -> dict:
     """{'measured': {code: kOhm}, 'part', 'target', 'k', 'alpha'} from a measurement file."""
     try:
@@ -153,8 +204,9 @@ def read_measurements(path: Path) -> dict:
         raise BadFile("no `measured` (|Z_T| in kOhm by code)")
     raw = data["measured"]
     if isinstance(raw, list):
-        if not 1 <= len(raw) <= CODE_MAX + 1:
-            raise BadFile(f"`measured` has {len(raw)} entries; a list holds codes 0..{CODE_MAX}")
+        if len(raw) != CODE_MAX - CODE_MIN + 1:  # a line lost or doubled shifts every code after it
+            raise BadFile(f"`measured` has {len(raw)} entries; a list holds exactly "
+                          f"{CODE_MAX - CODE_MIN + 1}, codes {CODE_MIN}..{CODE_MAX} (a table holds some)")
         items = list(enumerate(raw))
     elif isinstance(raw, dict):
         items = []
@@ -166,7 +218,9 @@ def read_measurements(path: Path) -> dict:
             raise BadFile("`measured` is empty")
     else:
         raise BadFile(f"`measured` must be a list or a table, not {type(raw).__name__}")
-    out = {"measured": {c: _number(v, f"measured at code {c}") for c, v in items}}
+    out = {"measured": {c: _kohm(v, f"measured at code {c}") for c, v in items}}
+    if CODE_MID not in out["measured"]:
+        raise BadFile(f"`measured` has no code {CODE_MID} (R_mid, which the procedure always needs)")
     if "part" in data:
         if not isinstance(data["part"], str):
             raise BadFile(f"`part` must be a string, not {data['part']!r}")
@@ -174,6 +228,10 @@ def read_measurements(path: Path) -> dict:
     for key in ("target", "k", "alpha"):
         if key in data:
             out[key] = _number(data[key], f"`{key}`")
+    lo, hi = PLAUSIBLE_KOHM
+    if "target" in out and not lo <= out["target"] <= hi:
+        raise BadFile(f"`target` = {out['target']!r} kOhm outside the plausible {lo:.4g} to {hi:.4g} kOhm "
+                      f"(a target in Ohm or MOhm?)")
     return out
 
 
@@ -197,7 +255,7 @@ def main(argv: list[str] | None = None) -> int:
     kwargs = {key: meas[key] for key in ("target", "k", "alpha", "part") if key in meas}
     try:
         code, report = production_trim(lookup, **kwargs)
-    except ValueError as exc:  # target, k or alpha out of range
+    except ValueError as exc:  # target, k or alpha out of range (ImplausibleValue included)
         print(f"trim.production: cannot use {args.file}: {exc}", file=sys.stderr)
         return 2
     if code is None:

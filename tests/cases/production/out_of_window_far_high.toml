@@ -1,0 +1,5 @@
+# A plausible part far above the window: R_mid = 6.3 kOhm. Expected: exit 1, OutOfWindow, codes asked 8, no code.
+# 6.3 > 6.126027 (the window's upper edge for k = 3.175, alpha = 0.0098): no code reaches 5 kOhm;
+# 6.3 lies inside the plausible 0.1667 to 150 kOhm, so it is a rejected part, not a file error.
+part = "far-high"
+measured = { 8 = 6.3 }
