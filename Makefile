@@ -8,7 +8,7 @@ CONFIGS := signoff/jortia.toml $(DRAWN:%=signoff/%.toml)
 # signoff runs the command benches with the python3 on PATH: the environment's.
 SIGNOFF := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff
 
-.PHONY: venv sim layout extract test schematic recovery constants results datasheet datasheet-curves yield clean wells
+.PHONY: venv sim layout extract test schematic recovery constants results datasheet datasheet-curves yield clean wells cards
 
 # The packages the project imports: numpy, scipy, matplotlib, pytest.
 venv: $(VENV)/.installed
@@ -43,14 +43,29 @@ build/model/jortia.osdi: model/jortia.va
 	mkdir -p build/model
 	openvaf --target_cpu generic model/jortia.va -o $@
 
+# The model's parameter cards, committed in model/cards/ (jortia_CORNER.mod, generated): the model
+# bench at each corner (signoff sim, the drawn core extracted, one run folder a corner under
+# build/cards/), its cards copied, then model/jortia.va's defaults set to the tt card's values and the
+# model compiled again. Not in CI, whose run checks that its cards equal these (tests/after_signoff/
+# test_cards.py). Exits non-zero when a run fails or misses a row.
+CARD_CORNERS := tt slow_hot slow_cold fast_cold fast_hot
+cards: venv layout model
+	for c in $(CARD_CORNERS); do \
+	  $(SIGNOFF) sim signoff/jortia.toml model --corner $$c --samples 0 --out build/cards/$$c || exit 1; done
+	mkdir -p model/cards
+	for c in $(CARD_CORNERS); do cp build/cards/$$c/spec/model/$$c/jortia_$$c.mod model/cards/ || exit 1; done
+	$(PYTHON) benches/model_run.py --va-defaults model/cards/jortia_tt.mod model/jortia.va
+	$(MAKE) model
+
 # Unit tests, then signoff on every configuration, then the checks on signoff's simulation logs.
 test: venv extract model
 	$(PYTHON) -m pytest -q tests --ignore=tests/after_signoff
 	for c in $(CONFIGS); do $(SIGNOFF) run $$c || exit 1; done
 	$(PYTHON) -m pytest -q tests/after_signoff
 
-# The datasheet's recovery curves (not in CI): probe gain error against delay after ambient steps and
-# one strong return, extracted core, tt and slow_cold; writes doc/recovery.png and doc/recovery.csv.
+# The datasheet's recovery curves (not in CI, about 15 minutes on four ngspice processes): probe gain
+# error against delay after each edge of a 5 uA ambient step and one 800 uA return, extracted core, at
+# tt, slow_cold, slow_hot and fast_hot; writes doc/recovery.png and doc/recovery.csv.
 recovery: venv extract
 	$(PYTHON) benches/recovery.py
 

@@ -7,13 +7,18 @@ drawn core extracted): the whole top for its operating point, its closed-loop ac
 ports held at the top's operating point, for the model's parameters: two-port admittances (ac),
 fitted with scipy (gm1's cascode pole, X's r_x, C_X and R_CX, R_z and C1 at codes 0, 8 and 15, the
 servo's PI and its sense pole, the follower) and each block's short-circuit noise currents (.noise).
-It writes the parameters (model_params.txt in $SIGNOFF_DIR, and prints them), runs the compiled
-model (build/model/jortia.osdi, `make model`) in the same fixture at the same corner, and prints
-noise_err_pct (|model - transistors| / transistors, input-referred noise density at 50 MHz),
+Every element it fits is passive (R, C >= 0; R20), and checked so. It writes the parameters
+(model_params.txt in $SIGNOFF_DIR, and prints them) and the corner's card (jortia_CORNER.mod, the
+.model jortia_CORNER that `make cards` commits in model/cards/), runs the compiled model
+(build/model/jortia.osdi, `make model`) with that card in the same fixture at the same corner, and
+prints noise_err_pct (|model - transistors| / transistors, input-referred noise density at 50 MHz),
 in_50mhz_pa (the model's), tr_in_50mhz_pa, zt10_kohm, tr_zt10_kohm, bw_mhz, tr_bw_mhz, the
-parameters and each noise term's share (model m_n_*_pct against the transistors' tr_n_*_pct).
-Each deck and its log are written into $SIGNOFF_DIR. Exits non-zero, with the reason, when a
-simulation fails, a vector is missing or a fit fails.
+parameters and each noise term's share (model m_n_*_pct against the transistors' tr_n_*_pct); and
+a 40 uA, 5 ns pulse (benches/pulse.sp's, code 8) through both: pulse_peak_kohm (the model's),
+tr_pulse_peak_kohm, pulse_err_pct (|model - transistors| / transistors, peak of v(OUT) above its
+baseline). Each deck and its log are written into $SIGNOFF_DIR. Exits non-zero, with the reason,
+when a simulation fails, a vector is missing, a fit fails or an element is not passive.
+`model_run.py --va-defaults CARD VA` (make cards) sets the .va's parameter defaults to a card's.
 """
 import math
 import os
@@ -39,6 +44,9 @@ F_COND = 1e6            # conductances and transconductances are read here
 AC_BLOCK = "ac dec 20 1k 2g"
 NOISE_BLOCK = "dec 10 5k 500meg 1"   # holds 50 MHz exactly, and 5 kHz for flicker
 IREF = 50e-6
+
+
+UNKNOWN_PARAM = re.compile(r"^.*unrecognized parameter.*$", re.M)
 
 
 class BenchError(RuntimeError):
@@ -71,7 +79,8 @@ class Runner:
                              capture_output=True, text=True)
         log = out.stdout + out.stderr
         (self.folder / f"{name}.log").write_text(log)
-        bad = ERROR.search(log)
+        # ngspice only warns of a card parameter that the model lacks (then ignored): an error here.
+        bad = ERROR.search(log) or UNKNOWN_PARAM.search(log)
         if out.returncode or bad:
             raise BenchError(f"{name}: ngspice failed (exit {out.returncode})"
                              + (f": '{bad.group(0).strip()}'" if bad else "") + f"; see {name}.log")
@@ -131,6 +140,8 @@ def op_values(log: str, names: list) -> dict:
 def fit(name: str, fun, x0, f, y, lo=None, hi=None):
     """Least squares of a complex response on the relative error, parameters in log scale."""
     x0 = np.log(np.asarray(x0, float))
+    # Log scale: every parameter stays > 0, and lo (each > 0) is its floor, so an R or C fitted here
+    # is passive (R20: a transient of the model must not diverge).
     bounds = (-np.inf, np.inf) if lo is None else (np.log(lo), np.log(hi))
 
     def res(p):
@@ -241,13 +252,33 @@ def servo_deck(op: dict) -> str:
     return body + noise("sb", "vs", src, 1, "sv_noise_vb1.txt") + ".endc"
 
 
-def model_deck(params: dict) -> str:
-    card = ".model jortia_model jortia\n" + "".join(f"+ {k}={v!r}\n" for k, v in params.items())
-    return (card + ".subckt jortia IN OUT IREF TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS\n"
-            "NDUT IN OUT IREF TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS jortia_model\n.ends jortia\n"
-            f".include {ROOT / 'benches' / 'fixture.inc'}\n"
-            ".control\nop\n" + WR + "ac dec 40 10k 1g\nwrdata model_ac.txt v(out)\n"
+def model_top(card: str, model: str) -> str:
+    """The top cell as the compiled model with the card the bench wrote, then the fixture."""
+    return (f".include {card}\n.subckt jortia IN OUT IREF TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS\n"
+            f"NDUT IN OUT IREF TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS {model}\n.ends jortia\n"
+            f".include {ROOT / 'benches' / 'fixture.inc'}\n")
+
+
+def model_deck(card: str, model: str) -> str:
+    return (model_top(card, model)
+            + ".control\nop\n" + WR + "ac dec 40 10k 1g\nwrdata model_ac.txt v(out)\n"
             "noise v(out) ipd lin 5 10meg 50meg 1\nsetplot previous\nwrdata model_noise.txt all\n.endc")
+
+
+# The specification's pulse as benches/pulse.sp drives it: 40 uA, 1 ns up at 50 ns, 4 ns flat, 1 ns
+# down, into the photodiode node, trim code 8 (the fixture's), from rest; max step 0.1 ns.
+I_PULSE = 40e-6
+PULSE = ("IPULSE 0 pd pwl(0 0 0.05u 0 0.051u 40u 0.055u 40u 0.056u 0)\n"
+         ".control\nsave v(out)\n" + WR + "tran 0.1n 0.15u 0 0.1n\nwrdata {wr} v(out)\n.endc")
+
+
+def top_pulse_deck() -> str:
+    return (f".include {ROOT / 'circuits' / 'jortia.sp'}\n.include {ROOT / 'benches' / 'fixture.inc'}\n"
+            + PULSE.format(wr="top_pulse.txt"))
+
+
+def model_pulse_deck(card: str, model: str) -> str:
+    return model_top(card, model) + PULSE.format(wr="model_pulse.txt")
 
 
 # ---------------------------------------------------------------------------------------------
@@ -383,6 +414,7 @@ def params_input(r: Runner, kt4: float) -> dict:
     yx = y[("x", "x")] - s * c_f             # X's own admittance
     band = (f >= 1e6) & (f <= 1e9)
     g0 = abs(at(f, gm, F_COND))
+    # gm1 and its cascode pole (a controlled source, not an element): both > 0, a left-half-plane pole.
     (gm1, f_gm1), e1 = fit("gm1", lambda p, f: p[0] / (1 + 2j * np.pi * f / (2 * np.pi * p[1])),
                            [g0, 2e9], f[band], gm[band], [g0 / 2, 1e8], [g0 * 2, 1e12])
     wide = f >= 1e4
@@ -390,6 +422,7 @@ def params_input(r: Runner, kt4: float) -> dict:
     def yx_model(p, f):
         s = 2j * np.pi * f
         return 1 / p[0] + s * p[3] + s * p[1] / (1 + s * p[2] * p[1])
+    # Passive: r_x >= 100 Ohm, C_X >= 0.1 pF, R_CX >= 1 Ohm, c_xp >= 1 fF (positive floors, log scale).
     (r_x, c_x, r_cx, c_xp), e2 = fit("Y_X", yx_model, [1 / np.real(yx[0]), 3e-12, 100, 0.3e-12],
                                      f[wide], yx[wide], [1e2, 1e-13, 1, 1e-15], [1e8, 1e-10, 1e4, 1e-10])
     # Noise: the short-circuit current at X, M1 with its cascode and load (the m1_load term) and
@@ -434,16 +467,27 @@ def params_gain2(r: Runner, kt4: float) -> dict:
     cgs2, cgd2 = -im("x", "s"), -im("x", "o")
     c_t2 = im("o", "x") + cgd2
     c_so2 = -im("s", "o")
-    # VS2 to AC ground: go5, c_vs2, the cascode's excess phase (a branch c_vsd through r_vsd,
-    # negative: its conductance falls with frequency) and, below ~0.1 MHz, M5C's RC-filtered gate
-    # line seen through the cascode (c_vsl through r_vsl).
+    # The keeper MKP (tia_keep; its gate GK a diode under VDD): where it conducts at rest (fast_cold),
+    # a transconductance from VS2 into OUT1, which the ports' rows would book as conductances of VS2 and
+    # OUT1 to ground (a VS2 current lost to Z_T). y_kp = -(y_os + y_ox - y_so) - s*cgd2 is zero for M2
+    # alone; it leaves both rows, and the model keeps its 1 MHz conductance g_kp (a controlled source;
+    # how it falls above ~10 MHz only moves the split of VS2's current between M2 and MKP, both into
+    # OUT1).
+    y_kp = -(y[("o", "s")] + y[("o", "x")] - y[("s", "o")]) - 2j * np.pi * f * cgd2
+    g_kp = np.real(at(f, y_kp, F_COND))
+    row["s"], row["o"] = row["s"] - y_kp, row["o"] + y_kp
+    # VS2 to AC ground: go5, c_vs2 and, below ~0.1 MHz, M5C's RC-filtered gate line seen through the
+    # cascode (c_vsl through r_vsl). Passive only (R20): VS2's conductance to ground turns negative
+    # near 100 MHz (at tt -19 uS there, -0.43 mS at 1 GHz, against gm2's 10.6 mS), which no R, C >= 0
+    # follows; the former branch for it (c_vsd through a negative r_vsd) was a right-half-plane pole
+    # that made every transient diverge. It is left out.
     band = f <= 1e9
     fb, yb = f[band], row["s"][band]
-    scale = np.array([1e-6, 1e-12, 1e-12, 1e3, 1e-12, 1e3])
+    scale = np.array([1e-6, 1e-12, 1e-12, 1e3])
 
     def ys_model(q, f):
         s = 2j * np.pi * f
-        return (q[0] + s * q[1] + s * q[2] / (1 + s * q[3] * q[2]) + s * q[4] / (1 + s * q[5] * q[4]))
+        return q[0] + s * q[1] + s * q[2] / (1 + s * q[3] * q[2])
 
     def res(p):
         e = (ys_model(p * scale, fb) - yb) / np.abs(yb)
@@ -451,17 +495,18 @@ def params_gain2(r: Runner, kt4: float) -> dict:
     i1m = int(np.argmin(np.abs(fb - 1e6)))
     g_lo, g_hi = np.real(yb[0]), np.real(yb[i1m])
     c_lo = np.imag(yb[0]) / (2 * np.pi * fb[0])
-    lo, hi = [-100, 0, 0, -100, 0, 1e-2], [100, 5, 5, 100, 1e3, 1e5]
-    x0 = [g_lo * 1e6, 0.2, 0.2, -2.0, max(c_lo * 1e12 - 0.4, 0.1), 1e-3 / max(g_hi - g_lo, 1e-9)]
+    # Passive bounds: go5 >= 0 uS, c_vs2 >= 0 pF, c_vsl >= 0 pF, r_vsl >= 10 Ohm (0.01 kOhm).
+    lo, hi = [0, 0, 0, 1e-2], [100, 5, 1e3, 1e5]
+    x0 = [g_lo * 1e6, 0.2, max(c_lo * 1e12 - 0.4, 0.1), 1e-3 / max(g_hi - g_lo, 1e-9)]
     # A start outside the bounds (e.g. VS2's conductance at 1 MHz hardly above its DC value, which
     # sends the last guess past 1e5) is moved onto them: it is only where the search begins.
     x0 = list(np.clip(x0, np.nextafter(lo, hi), np.nextafter(hi, lo)))
     sol = least_squares(res, x0, bounds=(lo, hi))
     if not sol.success:
         raise BenchError(f"fit VS2 (tia_gain2): {sol.message}")
-    go5, c_vs2, c_vsd, r_vsd, c_vsl, r_vsl = sol.x * scale
-    out = dict(gm2=gm2, gds2=gds2, gm5=gm5, cgs2=cgs2, cgd2=cgd2, c_t2=c_t2, c_so2=c_so2,
-               go5=go5, c_vs2=c_vs2, c_vsd=c_vsd, r_vsd=r_vsd, c_vsl=c_vsl, r_vsl=r_vsl,
+    go5, c_vs2, c_vsl, r_vsl = sol.x * scale
+    out = dict(gm2=gm2, gds2=gds2, gm5=gm5, cgs2=cgs2, cgd2=cgd2, c_t2=c_t2, c_so2=c_so2, g_kp=g_kp,
+               go5=go5, c_vs2=c_vs2, c_vsl=c_vsl, r_vsl=r_vsl,
                r2=1 / np.real(at(f, row["o"], F_COND)),
                c_o1=np.imag(at(f, row["o"], F_CAP)) / w,
                _c_x_g2=np.imag(at(f, row["x"], F_CAP)) / w, _fit_vs2=np.max(np.abs(res(sol.x))))
@@ -511,6 +556,7 @@ def params_cfb(r: Runner, kt4: float) -> dict:
 
     def stacked(p, _f):
         return model(p, fb)
+    # Passive: c_p >= 0.1 fF, C1 >= 0.1 pF at each code, R_z >= 1 Ohm (positive floors, log scale).
     p, err = fit("C1, R_z", stacked, [0.05e-12] + c1g + [75, 75, 75], fb, y_all,
                  [1e-16] + [1e-13] * 3 + [1] * 3, [1e-11] + [1e-10] * 3 + [1e4] * 3)
     c_p, c1 = p[0], dict(zip(CODES, p[1:4]))
@@ -566,6 +612,7 @@ def params_servo(r: Runner, op: dict, log: str) -> dict:
     # The follower MBF at VB1 with C_VB1.
     lo = (f >= 1e3) & (f <= 1e7)
     yb = y[("b", "b")]
+    # Passive: g_vb1 >= 0.1 uS, C_VB1 >= 0.1 pF (positive floors, log scale).
     (g_vb1, c_vb1), e1 = fit("servo output", lambda p, f: p[0] + 2j * np.pi * f * p[1],
                              [np.real(yb[0]), 10e-12], f[lo], yb[lo], [1e-7, 1e-13], [1, 1e-9])
     # The PI: VB1's open-circuit drive per volt at VS2, below 1 MHz (where it acts),
@@ -579,6 +626,7 @@ def params_servo(r: Runner, op: dict, log: str) -> dict:
                 / ((1 + s / ws) * (1 + s / (2 * np.pi * p[3]))))
     i1k = int(np.argmin(np.abs(f - 1e3)))
     ki0 = abs(h[i1k]) * 2 * np.pi * f[i1k]
+    # Gains and corners of a controlled source (no element): all > 0, so its poles are in the left half.
     (kp, ki, w0, f_pi, f_piz), e2 = fit("servo PI", pi, [0.03, ki0, 50.0, 3e6, 3e6], f[band], h[band],
                                         [1e-4, ki0 / 10, 1e-2, 1e4, 1e4], [10, ki0 * 10, 1e5, 1e9, 1e10])
     nv = r.table("sv_noise_vb1.txt")
@@ -587,6 +635,110 @@ def params_servo(r: Runner, op: dict, log: str) -> dict:
     return dict(r_sense=r_sense, c_sense=c_sense, g_vb1=g_vb1, c_vb1=c_vb1, kp=kp, ki=ki, w0=w0,
                 f_pi=f_pi, f_piz=f_piz, in_vb1=pn, _fit_servo=max(e1, e2), _vc_block=vc,
                 _vc_top=op["v(xdut.xservo.vc)"])
+
+
+# ---------------------------------------------------------------------------------------------
+# The card: passive elements, the card file, the .va's defaults
+
+# The model's elements, each an R, C or G between two of its nodes: >= 0, so that its RC network is
+# passive and a transient cannot diverge (R20); the resistors divide, so they are > 0.
+ELEMENTS = ("c_x", "c_xp", "c_f", "c_in", "gds2", "cgs2", "cgd2", "c_so2", "go5", "c_vs2", "c_vsl",
+            "c_o1", "c2", "g_of", "cgs6", "c_of", "c_sense", "g_vb1", "c_vb1")
+RESISTORS = ("r_iref", "r_x", "r_cx", "rbias1", "r_vsl", "r2", "r_z", "r_sense")
+# Controlled sources' terms, no elements: a sign of their own is allowed. c_t2 and c_t6 are M2's and
+# M6's transcapacitances, the part of the drain current that follows dV_GS/dt (the charge model is not
+# reciprocal, C_dg != C_gd), so they sit in the VCCS with gm2 and gm6 and are negative where the
+# transistors show it; gm1, gm2, gm6, g_kp (the keeper), kp and ki are gains. The filter corners
+# (f_gm1, f_pi, f_piz, w0, nb_f_*) must be > 0: a pole in the left half-plane.
+CORNERS = ("f_gm1", "f_pi", "f_piz", "w0", "nb_f_x", "nb_f_vs2", "nb_f_out")
+
+
+def check_passive(p: dict) -> None:
+    """BenchError unless every element is >= 0, every resistor and filter corner > 0 and C1 >= 0 at
+    codes 0 and 15."""
+    bad = [k for k in ELEMENTS if p[k] < 0] + [k for k in RESISTORS + CORNERS if p[k] <= 0]
+    bad += [f"C1 at code {c}" for c in (0, 15) if 24 + p["k1"] + (1 - p["alpha"]) * c < 0]
+    if bad:
+        raise BenchError("not passive: " + ", ".join(f"{k} = {p[k]:g}" if k in p else k for k in bad))
+
+
+def source() -> str:
+    """The commit the bench ran on, and whether the model's inputs differed from it."""
+    def git(*args):
+        return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True, check=True).stdout
+    try:
+        head = git("rev-parse", "--short", "HEAD").strip()
+        changed = [ln[3:] for ln in git("status", "--porcelain", "--", "circuits", "benches", "layout",
+                                        "signoff", "model/jortia.va").splitlines() if ln.strip()]
+    except (OSError, subprocess.CalledProcessError) as exc:
+        return f"no known commit (git: {exc})"
+    return f"commit {head}" + (f" with uncommitted changes to {', '.join(changed)}" if changed else "")
+
+
+def card_text(params: dict, corner: str, temp: float, vdd: float, run: Path) -> str:
+    """The .model card of one corner (model name jortia_CORNER), its first line naming its generator."""
+    try:
+        run = run.resolve().relative_to(ROOT)
+    except ValueError:
+        pass
+    return (f"* jortia model card {corner} ({temp:g} C, {vdd:g} V): generated by benches/model_run.py "
+            f"(signoff bench model; make cards copies it to model/cards/) at {source()}, run {run}; "
+            "do not edit\n"
+            "* parameters of model/jortia.va (units there) from the block simulations at the corner\n"
+            f".model jortia_{corner} jortia\n" + "".join(f"+ {k}={v:.6g}\n" for k, v in params.items()))
+
+
+CARD_LINE = re.compile(r"^\+\s*(\w+)\s*=\s*(\S+)\s*$")
+
+
+def read_card(path: Path) -> dict:
+    """{name: value text} of a card that card_text wrote; BenchError on a line it did not write."""
+    out = {}
+    lines = path.read_text().splitlines()
+    if len(lines) < 3 or not lines[0].startswith("* jortia model card ") or \
+            not re.match(r"^\.model jortia_\w+ jortia$", lines[2]):
+        raise BenchError(f"{path}: not a card of benches/model_run.py")
+    for ln in lines[3:]:
+        m = CARD_LINE.match(ln)
+        if not m:
+            raise BenchError(f"{path}: unparsed line {ln!r}")
+        float(m[2])
+        out[m[1]] = m[2]
+    return out
+
+
+VA_COMMENT_COL = 42
+VA_PARAM = re.compile(r"^(\s*parameter real (\w+) = )([^;]+;)(\s*)(//.*)?$")
+
+
+def va_defaults(card: Path, va: Path) -> None:
+    """Rewrites the .va's parameter defaults with the card's values (make cards: the tt card)."""
+    values = read_card(card)
+    lines = va.read_text().splitlines(keepends=True)
+    seen = set()
+    for i, ln in enumerate(lines):
+        m = VA_PARAM.match(ln.rstrip("\n"))
+        if m:
+            if m[2] not in values:
+                raise BenchError(f"{va}: parameter {m[2]} is not in {card}")
+            seen.add(m[2])
+            head = f"{m[1]}{values[m[2]]};"
+            # the comment in column 43, as the .va's hand-written lines have it
+            pad = " " * max(1, VA_COMMENT_COL - len(head)) if m[5] else ""
+            lines[i] = head + pad + (m[5] or "") + "\n"
+    if set(values) - seen:
+        raise BenchError(f"{card}: {', '.join(sorted(set(values) - seen))} not parameters of {va}")
+    va.write_text("".join(lines))
+
+
+def pulse_peak(data: dict, file: str) -> float:
+    """The pulse's peak of v(OUT) above its baseline (OUT at 49 ns, just before the pulse) between 50
+    and 80 ns, over 40 uA: Ohm, as benches/pulse.sp measures it."""
+    t, v = vec(data, "time", file), vec(data, "v(out)", file)
+    if t[-1] < 0.08e-6 or not np.all(np.isfinite(v)):
+        raise BenchError(f"{file}: the transient stops at {t[-1]:g} s or is not finite")
+    m = (t >= 0.05e-6) & (t <= 0.08e-6)
+    return float((np.max(v[m]) - np.interp(0.049e-6, t, v)) / I_PULSE)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -606,7 +758,8 @@ def main() -> int:
     if not OSDI.exists():
         raise BenchError(f"{OSDI}: not built (make model)")
     r = Runner(folder)
-    print(f"model bench at {os.environ.get('SIGNOFF_CORNER', '?')}: {temp:g} C, {vdd:g} V")
+    corner = os.environ["SIGNOFF_CORNER"]
+    print(f"model bench at {corner}: {temp:g} C, {vdd:g} V")
 
     # The transistors: the top's operating point, closed-loop ac and noise (the reference).
     log = r.run("model_top", "jortia model bench: the transistor top in the fixture", top_deck())
@@ -617,6 +770,9 @@ def main() -> int:
     i50 = noise_row(tr_n, "top_noise.txt")
     tr_in = float(np.real(vec(tr_n, "inoise_spectrum", "top_noise.txt")[i50]))
     tr_terms = classify(device_power(tr_n, "top_noise.txt", i50), Path(r.netlist))
+    r.run("model_top_pulse", "jortia model bench: the transistor top in the fixture, a 40 uA pulse",
+          top_pulse_deck())
+    tr_pk = pulse_peak(r.table("top_pulse.txt"), "top_pulse.txt")
 
     # The blocks, each with its ports held at the top's operating point.
     r.run("model_input", "jortia model bench: tia_input (with the clamp) at the top's operating point",
@@ -641,9 +797,9 @@ def main() -> int:
         c_xp=pin["c_xp"] + pg2["_c_x_g2"], c_f=pin["c_f"], c_in=pin["c_in"] + pcf["_c_in_cfb"],
         rbias1=pin["rbias1"],
         gm2=pg2["gm2"], gds2=pg2["gds2"], cgs2=pg2["cgs2"], cgd2=pg2["cgd2"], c_t2=pg2["c_t2"],
-        c_so2=pg2["c_so2"], gm5=pg2["gm5"], go5=pg2["go5"],
+        c_so2=pg2["c_so2"], g_kp=pg2["g_kp"], gm5=pg2["gm5"], go5=pg2["go5"],
         c_vs2=pg2["c_vs2"] + pcf["_c_vs2_cfb"],
-        c_vsd=pg2["c_vsd"], r_vsd=pg2["r_vsd"], c_vsl=pg2["c_vsl"], r_vsl=pg2["r_vsl"],
+        c_vsl=pg2["c_vsl"], r_vsl=pg2["r_vsl"],
         r2=pg2["r2"], c_o1=pg2["c_o1"] + pfo["_c_o1_fol"],
         c2=pcf["c2"], k1=pcf["k1"], alpha=pcf["alpha"], r_z=pcf["r_z"],
         gm6=pfo["gm6"], g_of=pfo["g_of"], cgs6=pfo["cgs6"], c_t6=pfo["c_t6"], c_of=pfo["c_of"],
@@ -654,18 +810,25 @@ def main() -> int:
         gamma6=pfo["gamma6"], kf6=pfo["kf6"], in_vb1=psv["in_vb1"],
         **{f"{k}_{n}": src[f"{k}_{n}"] for n, src in (("x", pin), ("vs2", pg2), ("out", pfo))
            for k in ("nb_w", "nb_kf", "nb_f")})
-    params = {k: float(v) for k, v in params.items()}
+    # Six significant digits: the card, model_params.txt and the model's runs hold the same values.
+    params = {k: float(f"{float(v):.6g}") for k, v in params.items()}
     for k, v in params.items():
         if not math.isfinite(v):
             raise BenchError(f"parameter {k} is {v}")
+    check_passive(params)
     (folder / "model_params.txt").write_text(
         "# jortia model parameters, generated by benches/model_run.py from the block simulations at "
-        f"{os.environ.get('SIGNOFF_CORNER', '?')} ({temp:g} C, {vdd:g} V)\n"
+        f"{corner} ({temp:g} C, {vdd:g} V)\n"
         + "".join(f"{k} = {v!r}\n" for k, v in params.items()))
+    card = folder / f"jortia_{corner}.mod"
+    card.write_text(card_text(params, corner, temp, vdd, folder))
 
-    # The model in the same fixture, at the same corner.
-    r.run("model_run", "jortia model bench: the Verilog-A model in the fixture", model_deck(params),
-          model=True)
+    # The model (the card as written) in the same fixture, at the same corner.
+    r.run("model_run", "jortia model bench: the Verilog-A model in the fixture",
+          model_deck(card.name, f"jortia_{corner}"), model=True)
+    r.run("model_pulse", "jortia model bench: the Verilog-A model in the fixture, a 40 uA pulse",
+          model_pulse_deck(card.name, f"jortia_{corner}"), model=True)
+    m_pk = pulse_peak(r.table("model_pulse.txt"), "model_pulse.txt")
     m_ac = r.table("model_ac.txt")
     m_z10, m_bw, m_cf = zt_figures(m_ac, "model_ac.txt")
     m_n = r.table("model_noise.txt")
@@ -682,11 +845,19 @@ def main() -> int:
                 m_whole += p
     if m_whole <= 0:
         raise BenchError("model_noise.txt: no noise of the model's sources")
+    # Every noise source that the .va names must be in the model's .noise: OpenVAF (as installed) was
+    # seen to drop sources silently (R2's and the follower's flicker, with the keeper's line placed
+    # beside M2's).
+    named = set(re.findall(r'_noise\([^;"]*"(\w+)"\)', (ROOT / "model" / "jortia.va").read_text()))
+    got = {n.rsplit("ndut_", 1)[-1] for n in m_n if n.startswith("onoise_") and "ndut_" in n}
+    if not named or named - got:
+        raise BenchError("model_noise.txt: no noise of the model's "
+                         + (", ".join(sorted(named - got)) or "sources"))
     tr_f0, tr_q, tr_fp, tr_e = closed_loop_poles(tr_ac, "top_ac.txt")
     m_f0, m_q, m_fp, m_e = closed_loop_poles(m_ac, "model_ac.txt")
 
     print("# the model's parameters (model_params.txt); units in the names")
-    k = pcf["k1"] + (params["c_vs2"] + params["c_vsd"]) / cu
+    k = pcf["k1"] + params["c_vs2"] / cu
     zt_mid = (params["gm6"] / params["g_of"]) * params["r2"] * (32 + k + (1 - params["alpha"]) * 8) / 8
     shown = dict(
         gm1_ms=params["gm1"] * 1e3, gm1_pole_ghz=params["f_gm1"] / 1e9, a0=params["gm1"] * params["r_x"],
@@ -706,8 +877,8 @@ def main() -> int:
         servo_sense_mhz=1 / (2 * np.pi * params["r_sense"] * params["c_sense"]) / 1e6,
         servo_pole_mhz=params["f_pi"] / 1e6, servo_zero_mhz=params["f_piz"] / 1e6,
         r_sense_kohm=params["r_sense"] / 1e3,
-        c_t2_pf=params["c_t2"] * 1e12, c_so2_pf=params["c_so2"] * 1e12, c_vsd_pf=params["c_vsd"] * 1e12,
-        r_vsd_kohm=params["r_vsd"] / 1e3, c_vsl_pf=params["c_vsl"] * 1e12,
+        c_t2_pf=params["c_t2"] * 1e12, c_so2_pf=params["c_so2"] * 1e12, g_kp_us=params["g_kp"] * 1e6,
+        c_vsl_pf=params["c_vsl"] * 1e12,
         r_vsl_kohm=params["r_vsl"] / 1e3, c_t6_pf=params["c_t6"] * 1e12, kf6_a2=params["kf6"],
         nf_rb1=params["nf_rb1"], gamma1=params["gamma1"], kf1_v2=params["kf1"], gamma5=params["gamma5"],
         kf5_a2=params["kf5"], gamma2=params["gamma2"], nf_r2=params["nf_r2"], nf_rz=params["nf_rz"],
@@ -737,11 +908,17 @@ def main() -> int:
     print(f"bw_err_pct = {100 * (m_bw / tr_bw - 1):.4g}")
     print(f"in_50mhz_pa = {m_in * 1e12:.5g}")
     print(f"noise_err_pct = {100 * abs(m_in - tr_in) / tr_in:.4g}")
+    print(f"tr_pulse_peak_kohm = {tr_pk / 1e3:.5g}")
+    print(f"pulse_peak_kohm = {m_pk / 1e3:.5g}")
+    print(f"pulse_err_pct = {100 * abs(m_pk - tr_pk) / tr_pk:.4g}")
     return 0
 
 
 if __name__ == "__main__":
     try:
+        if sys.argv[1:2] == ["--va-defaults"] and len(sys.argv) == 4:
+            va_defaults(Path(sys.argv[2]), Path(sys.argv[3]))
+            sys.exit(0)
         sys.exit(main())
     except (BenchError, KeyError, OSError, ValueError) as exc:
         print(f"model bench failed: {type(exc).__name__}: {exc}", file=sys.stderr)

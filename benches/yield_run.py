@@ -109,8 +109,8 @@ def instance_params(sets: dict, point: tuple, z: dict, mm_factor: float) -> dict
 
 def units_mid(p: dict) -> float:
     """1 + C1/C2 at code 8, as the model bench's zt_mid: (32 + k + 8 (1 - alpha)) / 8 with
-    k = k1 + (c_vs2 + c_vsd) / Cu, Cu = C2 / 8 (VS2's own capacitance acts as part of C1)."""
-    k = p["k1"] + (p["c_vs2"] + p["c_vsd"]) / (p["c2"] / 8)
+    k = k1 + c_vs2 / Cu, Cu = C2 / 8 (VS2's own capacitance acts as part of C1)."""
+    k = p["k1"] + p["c_vs2"] / (p["c2"] / 8)
     return (32 + k + 8 * (1 - p["alpha"])) / 8
 
 

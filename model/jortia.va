@@ -1,8 +1,12 @@
 // jortia: Verilog-A macro-model of the capacitive-feedback TIA (OpenVAF, continuous time only).
 // Small-signal about the operating point of one corner: benches/model_run.py takes every parameter
-// from block simulations of the transistors at that corner and writes them as a .model card; the
-// defaults below are near tt. Ports as the top cell `jortia`, so that the model sits in the bench
-// fixture in place of the transistors and the same .ac and .noise run on it.
+// from block simulations of the transistors at that corner and writes them as a .model card
+// (model/cards/jortia_CORNER.mod, `make cards`). The defaults below are the tt card's values, written
+// into this file by `make cards` (benches/model_run.py --va-defaults); tests/test_model.py checks that
+// they agree. Ports as the top cell `jortia`, so that the model sits in the bench fixture in place of
+// the transistors and the same .ac, .noise and .tran run on it. Every element (an R, C or G between
+// two nodes) is >= 0, so that a transient cannot diverge (R20); only the controlled sources' terms
+// (gains, the transcapacitances c_t2 and c_t6) carry a sign of their own.
 //
 // Gain. The loop: IN -> M1 (gm1 into X: r_x, C_X + R_CX, the cascode pole) -> M2 follows X onto VS2
 // -> C2 back to IN, C1 (through R_z) to VSS; M2 carries the current of C1 and C2 into R2 at OUT1;
@@ -25,79 +29,87 @@ module jortia(IN, OUT, IREF, TRIM0, TRIM1, TRIM2, TRIM3, VDD, VSS);
     inout IN, OUT, IREF, TRIM0, TRIM1, TRIM2, TRIM3, VDD, VSS;
     electrical IN, OUT, IREF, TRIM0, TRIM1, TRIM2, TRIM3, VDD, VSS;
     // x: M1's drain; cx: C_X's lead node; g1: gm1's cascode pole; ng: M1's gate-referred noise;
-    // vs2, out1, c1t, vsd, vsl: the second stage, C1's node behind R_z, the cascode's branches;
+    // vs2, out1, c1t, vsl: the second stage, C1's node behind R_z, M5C's gate line seen at VS2;
     // vb1, sf, ni, np: the DC path; bx, bs, bo: the bias lines' noise at X, VS2 and OUT.
-    electrical x, cx, g1, ng, vs2, out1, c1t, vsd, vsl, vb1, sf, ni, np, bx, bs, bo;
+    electrical x, cx, g1, ng, vs2, out1, c1t, vsl, vb1, sf, ni, np, bx, bs, bo;
 
     // Operating point of the top at the corner (DC levels; the model is linear about them).
-    parameter real v_in0 = 0.8;           // V, DC of IN
-    parameter real v_out0 = 0.45;         // V, DC of OUT
-    parameter real r_iref = 32e3;         // Ohm, IREF pin: V(IREF)/50 uA
-    parameter real i_vdd = 3.2e-3;        // A, VDD pin current besides IREF's
+    parameter real v_in0 = 0.791208;      // V, DC of IN
+    parameter real v_out0 = 1.52693;      // V, DC of OUT
+    parameter real r_iref = 32394.9;      // Ohm, IREF pin: V(IREF)/50 uA
+    parameter real i_vdd = 0.00370284;    // A, VDD pin current besides IREF's
     // Input stage (tia_input, with the clamp on IN).
-    parameter real gm1 = 10e-3;           // S, M1 at low frequency
-    parameter real f_gm1 = 2e9;           // Hz, pole of gm1 (M1C's source node)
-    parameter real r_x = 14e3;            // Ohm, X to AC ground: A0 = gm1*r_x
-    parameter real c_x = 3.5e-12;         // F, C_X (dominant pole)
-    parameter real r_cx = 110;            // Ohm, R_CX in series with C_X (lead zero)
-    parameter real c_xp = 0.3e-12;        // F, other capacitance at X
-    parameter real c_f = 0.0;             // F, IN to X
-    parameter real c_in = 0.8e-12;        // F, IN to AC ground (M1, clamp, wiring, C2's top plate)
-    parameter real rbias1 = 20e3;         // Ohm, Rbias1 (IN to VB1)
+    parameter real gm1 = 0.00963777;      // S, M1 at low frequency
+    parameter real f_gm1 = 2.78791e+09;   // Hz, pole of gm1 (M1C's source node)
+    parameter real r_x = 13474.4;         // Ohm, X to AC ground: A0 = gm1*r_x
+    parameter real c_x = 3.5012e-12;      // F, C_X (dominant pole)
+    parameter real r_cx = 114.542;        // Ohm, R_CX in series with C_X (lead zero)
+    parameter real c_xp = 2.54723e-13;    // F, other capacitance at X
+    parameter real c_f = 7.39292e-15;     // F, IN to X
+    parameter real c_in = 5.26218e-13;    // F, IN to AC ground (M1, clamp, wiring, C2's top plate)
+    parameter real rbias1 = 19595.7;      // Ohm, Rbias1 (IN to VB1)
     // Second stage (tia_gain2).
-    parameter real gm2 = 10e-3;           // S, M2
-    parameter real gds2 = 0.1e-3;         // S, M2 drain to source
-    parameter real cgs2 = 0.5e-12;        // F, X to VS2
-    parameter real cgd2 = 0.07e-12;       // F, X to OUT1
-    parameter real c_t2 = -0.2e-12;       // F, M2's transcapacitance (charge model not reciprocal)
-    parameter real c_so2 = 0.16e-12;      // F, VS2 to OUT1
-    parameter real gm5 = 10e-3;           // S, M5 (for its noise)
-    parameter real go5 = 2e-6;            // S, M5 + M5C output conductance at VS2
-    parameter real c_vs2 = 0.3e-12;       // F, VS2 to AC ground outside C1 (junctions, C2's bottom plate)
-    parameter real c_vsd = 0.2e-12;       // F, the cascode's excess-phase branch at VS2 ...
-    parameter real r_vsd = -2e3;          // Ohm, ... through r_vsd (negative: conductance falls with f)
-    parameter real c_vsl = 17e-12;        // F, M5C's RC-filtered gate line seen at VS2 below 0.1 MHz ...
-    parameter real r_vsl = 150e3;         // Ohm, ... through r_vsl
-    parameter real r2 = 1e3;              // Ohm, R2
-    parameter real c_o1 = 0.6e-12;        // F, OUT1 to AC ground (M2's drain, R2, M6's gate-drain)
+    parameter real gm2 = 0.0106217;       // S, M2
+    parameter real gds2 = 6.82362e-05;    // S, M2 drain to source
+    parameter real cgs2 = 7.20628e-13;    // F, X to VS2
+    parameter real cgd2 = 6.57476e-14;    // F, X to OUT1
+    parameter real c_t2 = -2.19139e-13;   // F, M2's transcapacitance: a term of its VCCS, no element
+                                          // (C_dg != C_gd), so its sign is the transistors' own
+    parameter real c_so2 = 1.62954e-13;   // F, VS2 to OUT1
+    parameter real g_kp = 1.35604e-05;    // S, the keeper MKP (tia_keep), VS2 into OUT1
+    parameter real gm5 = 0.0058589;       // S, M5 (for its noise)
+    parameter real go5 = 9.36573e-07;     // S, M5 + M5C output conductance at VS2
+    parameter real c_vs2 = 4.95497e-13;   // F, VS2 to AC ground outside C1 (junctions,
+                                          // C2's bottom plate); its negative conductance near
+                                          // 100 MHz is left out (R20)
+    parameter real c_vsl = 1.77292e-11;   // F, M5C's RC-filtered gate line seen at VS2 below 0.1 MHz ...
+    parameter real r_vsl = 137333;        // Ohm, ... through r_vsl
+    parameter real r2 = 995.558;          // Ohm, R2
+    parameter real c_o1 = 2.30432e-13;    // F, OUT1 to AC ground (M2's drain, R2, M6's gate-drain)
     // Feedback network (tia_cfb): C1 = Cu*(24 + k1 + (1 - alpha)*code), Cu = C2/8, behind R_z.
-    parameter real c2 = 1e-12;            // F, C2 (8 Cu)
-    parameter real k1 = 0.0;              // units, the array's own C1 beyond 24 Cu at code 0
-    parameter real alpha = 0.01;          // the off-state residual of a switched unit
-    parameter real r_z = 75;              // Ohm, R_z and the switches
+    parameter real c2 = 1.02017e-12;      // F, C2 (8 Cu)
+    parameter real k1 = 0.263439;         // units, the array's own C1 beyond 24 Cu at code 0
+    parameter real alpha = 0.0315218;     // the off-state residual of a switched unit
+    parameter real r_z = 64.3329;         // Ohm, R_z and the switches
     // Follower (tia_follower), loaded by the fixture's 1 pF at OUT.
-    parameter real gm6 = 7e-3;            // S, M6 (OUT1 to OUT transadmittance)
-    parameter real g_of = 7.2e-3;         // S, output conductance at OUT: A_f = gm6/g_of
-    parameter real cgs6 = 1.4e-12;        // F, OUT1 to OUT
-    parameter real c_t6 = 0.6e-12;        // F, M6's transcapacitance (gm6's excess phase)
-    parameter real c_of = 0.4e-12;        // F, OUT to AC ground (M7C, the isolated well)
+    parameter real gm6 = 0.00883715;      // S, M6 (OUT1 to OUT transadmittance)
+    parameter real g_of = 0.0089266;      // S, output conductance at OUT: A_f = gm6/g_of
+    parameter real cgs6 = 9.6955e-13;     // F, OUT1 to OUT
+    parameter real c_t6 = 1.83106e-13;    // F, M6's transcapacitance (gm6's excess phase; VCCS term)
+    parameter real c_of = 4.04798e-13;    // F, OUT to AC ground (M7C, the isolated well)
     // DC path (tia_servo): VS2 sensed through r_sense and c_sense; VB1 = v_in0 + H(s)*V(sense)
     // behind g_vb1 and C_VB1, H(s) = (kp + ki/(s + w0))*(1 + s/(2 pi f_piz))/(1 + s/(2 pi f_pi)).
-    parameter real r_sense = 250e3;       // Ohm, sense resistor from VS2
-    parameter real c_sense = 0.45e-12;    // F, sense capacitor (to VDD, an AC ground)
-    parameter real g_vb1 = 0.15e-3;       // S, the follower MBF at VB1
-    parameter real c_vb1 = 10e-12;        // F, C_VB1
-    parameter real kp = 0.025;            // V/V, proportional term
-    parameter real ki = 2e4;              // V/V/s, integral term
-    parameter real w0 = 1.0;              // rad/s, the integrator's leak (finite DC gain)
-    parameter real f_pi = 0.9e6;          // Hz, the PI's own pole (the follower's gate node) ...
-    parameter real f_piz = 2.4e6;         // Hz, ... and zero
+    parameter real r_sense = 243564;      // Ohm, sense resistor from VS2
+    parameter real c_sense = 4.51823e-13; // F, sense capacitor (to VDD, an AC ground)
+    parameter real g_vb1 = 0.000153461;   // S, the follower MBF at VB1
+    parameter real c_vb1 = 8.68981e-12;   // F, C_VB1
+    parameter real kp = 0.0309887;        // V/V, proportional term
+    parameter real ki = 10597.8;          // V/V/s, integral term
+    parameter real w0 = 48.7792;          // rad/s, the integrator's leak (finite DC gain)
+    parameter real f_pi = 899965;         // Hz, the PI's own pole (the follower's gate node) ...
+    parameter real f_piz = 2.35765e+06;   // Hz, ... and zero
     // Noise: factors against 4kT (from the blocks' .noise at 50 MHz) and flicker coefficients.
-    parameter real nf_rb1 = 1.0;          // Rbias1's noise against 4kT/Rbias1
-    parameter real gamma1 = 1.0;          // M1 and its load at X, gate-referred: 4kT*gamma1/gm1
-    parameter real kf1 = 0.0;             // V^2, M1 flicker: kf1/f at the gate
-    parameter real gamma5 = 0.8;          // M5, M5C and their gate lines at VS2: 4kT*gamma5*gm5
-    parameter real kf5 = 0.0;             // A^2, M5 flicker at VS2: kf5/f
-    parameter real gamma2 = 0.7;          // M2: 4kT*gamma2*gm2
-    parameter real nf_r2 = 1.0;           // OUT1's current noise (R2, its sink MK) against 4kT/R2
-    parameter real nf_rz = 1.0;           // R_z and the on switches against 4kT/R_z
-    parameter real gamma6 = 1.0;          // follower at OUT: 4kT*gamma6*gm6
-    parameter real kf6 = 0.0;             // A^2, follower flicker at OUT: kf6/f
-    parameter real in_vb1 = 0.0;          // A^2/Hz, the servo's noise at VB1 (white, its 50 MHz level)
+    parameter real nf_rb1 = 1;            // Rbias1's noise against 4kT/Rbias1
+    parameter real gamma1 = 0.945125;     // M1 and its load at X, gate-referred: 4kT*gamma1/gm1
+    parameter real kf1 = 3.98741e-12;     // V^2, M1 flicker: kf1/f at the gate
+    parameter real gamma5 = 0.858597;     // M5, M5C and their gate lines at VS2: 4kT*gamma5*gm5
+    parameter real kf5 = 3.48343e-18;     // A^2, M5 flicker at VS2: kf5/f
+    parameter real gamma2 = 0.948907;     // M2: 4kT*gamma2*gm2
+    parameter real nf_r2 = 2.91019;       // OUT1's current noise (R2, its sink MK) against 4kT/R2
+    parameter real nf_rz = 1.48445;       // R_z and the on switches against 4kT/R_z
+    parameter real gamma6 = 2.36675;      // follower at OUT: 4kT*gamma6*gm6
+    parameter real kf6 = 1.23407e-16;     // A^2, follower flicker at OUT: kf6/f
+    parameter real in_vb1 = 5.83841e-24;  // A^2/Hz, the servo's noise at VB1 (white, its 50 MHz level)
     // The RC-filtered bias lines, as current noise (nb_w + nb_kf/f)/(1 + (f/nb_f)^2) at X, VS2, OUT.
-    parameter real nb_w_x = 0.0, nb_kf_x = 0.0, nb_f_x = 1e5;
-    parameter real nb_w_vs2 = 0.0, nb_kf_vs2 = 0.0, nb_f_vs2 = 1e5;
-    parameter real nb_w_out = 0.0, nb_kf_out = 0.0, nb_f_out = 1e5;
+    parameter real nb_w_x = 9.56016e-21;  // A^2/Hz, white, at X
+    parameter real nb_kf_x = 1.27177e-14; // A^2, flicker, at X
+    parameter real nb_f_x = 136781;       // Hz, the lines' filter corner, at X
+    parameter real nb_w_vs2 = 1.28178e-19; // A^2/Hz, at VS2
+    parameter real nb_kf_vs2 = 1.67011e-14; // A^2, at VS2
+    parameter real nb_f_vs2 = 59790.5;    // Hz, at VS2
+    parameter real nb_w_out = 1.34269e-19; // A^2/Hz, at OUT
+    parameter real nb_kf_out = 1.87771e-14; // A^2, at OUT
+    parameter real nb_f_out = 28307.1;    // Hz, at OUT
 
     real kt4, code, cu, c1;
 
@@ -149,13 +161,12 @@ module jortia(IN, OUT, IREF, TRIM0, TRIM1, TRIM2, TRIM3, VDD, VSS);
         // M2: PMOS follower, source VS2, gate X, drain OUT1; its channel noise 4kT*gamma2*gm2.
         I(vs2, out1) <+ gm2 * V(vs2, x) + c_t2 * ddt(V(vs2, x)) + gds2 * V(vs2, out1);
         I(vs2, out1) <+ c_so2 * ddt(V(vs2, out1));
+        // The keeper MKP, where it conducts at rest: its current leaves VS2 into OUT1 (R2), as M2's.
         I(vs2, out1) <+ white_noise(kt4 * gamma2 * gm2, "m2");
         I(x, vs2) <+ cgs2 * ddt(V(x, vs2));
         I(x, out1) <+ cgd2 * ddt(V(x, out1));
         // VS2: M5 + M5C (go5) and their noise, 4kT*gamma5*gm5 + kf5/f (term 5, and M5's thermal).
         I(vs2, VSS) <+ go5 * V(vs2, VSS) + c_vs2 * ddt(V(vs2, VSS));
-        I(vs2, vsd) <+ V(vs2, vsd) / r_vsd;
-        I(vsd, VSS) <+ c_vsd * ddt(V(vsd, VSS));
         I(vs2, vsl) <+ V(vs2, vsl) / r_vsl;
         // (1 pS from vsl to VSS, as the project's rshunt: without it this node upset the
         // operating point in ngspice 45, and Z_T came out wrong.)
@@ -170,6 +181,9 @@ module jortia(IN, OUT, IREF, TRIM0, TRIM1, TRIM2, TRIM3, VDD, VSS);
         // OUT1: R2 and its thermal noise 4kT/R2 (term 2), c_o1.
         I(out1, VSS) <+ V(out1, VSS) / r2 + c_o1 * ddt(V(out1, VSS));
         I(out1, VSS) <+ white_noise(nf_r2 * kt4 / r2, "r2");
+        // The keeper MKP where it conducts at rest: a current from VS2 into OUT1, as M2's. (Beside M2's
+        // lines, this line made OpenVAF drop the r2 and follower_flicker noise; the bench checks them.)
+        I(vs2, out1) <+ g_kp * V(vs2, VSS);
 
         // Follower: OUT = v_out0 + A_f*V(out1) behind g_of (A_f = gm6/g_of); its noise at OUT.
         I(out1, OUT) <+ cgs6 * ddt(V(out1, OUT));

@@ -68,7 +68,7 @@ def test_groups_name_model_parameters():
 
 def test_units_mid_and_ideal_gain_as_the_model_bench():
     c2 = 1.0e-12
-    p = {"k1": 0.4, "c_vs2": 0.1e-12, "c_vsd": 0.2e-12, "c2": c2, "alpha": 0.03, "gm6": 7e-3, "g_of": 7.1e-3,
+    p = {"k1": 0.4, "c_vs2": 0.3e-12, "c2": c2, "alpha": 0.03, "gm6": 7e-3, "g_of": 7.1e-3,
          "r2": 1000.0}
     k = 0.4 + 0.3e-12 / (c2 / 8)
     assert y.units_mid(p) == pytest.approx((32 + k + 8 * 0.97) / 8)
