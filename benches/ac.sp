@@ -1,8 +1,9 @@
 * jortia ac: |Z_T| = |v(OUT)/i(IPD)| with the 0.5 pF photodiode model, 10 kHz to 1 GHz.
 * Prints: rt10_kohm (code 8, 10 MHz); cf_low_mhz (code 8: scanning down from 10 MHz, the first
 * frequency where |Z_T| leaves +-1 dB of its 10 MHz value); bw_mhz (-3 dB above 10 MHz relative
-* to the 10 MHz value, lowest of codes 0, 8, 15); rt10_c0_kohm, rt10_c15_kohm; lf_peak_db and
-* hf_peak_db (code 8: the largest rise above the 10 MHz value below and above 10 MHz); rt10_dc5u_kohm (code 8 with 5 uA of DC input, R4); af_10mhz (the
+* to the 10 MHz value, lowest of codes 0, 8, 15); rt10_c0_kohm, rt10_c15_kohm; lf_peak_db (code 8: |Z_T|'s
+* largest rise over its 10 MHz value below 2 MHz, in dB: ambient flicker is amplified there, R18) and
+* hf_peak_db (the same above 10 MHz); rt10_dc5u_kohm (code 8 with 5 uA of DC input, R4); af_10mhz (the
 * follower's gain |v(OUT)/v(OUT1)| at 10 MHz, code 8, R1).
 .include ../circuits/jortia.sp
 .include fixture.inc
@@ -40,7 +41,8 @@ while i > 0
     break
   end
 end
-let lfpk = vecmax(zdb[0,119])
+* index 92 is 1.995 MHz, the last point below 2 MHz
+let lfpk = vecmax(zdb[0,92])
 let hfpk = vecmax(zdb[121,length(zdb)-1])
 let bwmin = $bw_0
 if $bw_8 < bwmin

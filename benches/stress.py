@@ -34,6 +34,7 @@ from __future__ import annotations
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 import sys
 import time
 from dataclasses import dataclass, field
@@ -471,15 +472,20 @@ def main() -> int:
               f"{len(save)} nets saved; corner {os.environ.get('SIGNOFF_CORNER', '?')}, "
               f"{os.environ.get('SIGNOFF_VDD', '?')} V, {os.environ.get('SIGNOFF_TEMP', '?')} C")
         runner = Runner(folder)
+        # The four decks (cases and power-up, codes 0 and 15) are independent: one ngspice process
+        # each, at once, so that the bench's time is its longest deck's (each deck one thread).
+        decks = [(f"stress_c{code}", code_control(code)) for code in CODES] + \
+                [(f"stress_p{code}", powerup_control(code)) for code in CODES]
+        with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+            for job in [pool.submit(runner.run, name, save, control) for name, control in decks]:
+                job.result()  # re-raises a deck's BenchError
         found: list[Peak] = []
         for code in CODES:
-            runner.run(f"stress_c{code}", save, code_control(code))
             found += peaks(read_raw(folder / f"c{code}_op.raw"), mos, "rest", code)
             for name, *_ in CASES:
                 found += peaks(read_raw(folder / f"c{code}_{name}.raw"), mos, name, code)
         over: list[tuple[float, Mos, str, str, int, bool]] = []
         for code in CODES:
-            runner.run(f"stress_p{code}", save, powerup_control(code))
             for name, *_ in RAMPS:
                 v = read_raw(folder / f"p{code}_{name}.raw")
                 missing = [n for n in save if n not in v]

@@ -1,5 +1,8 @@
-* tia_servo: the low-frequency path of jortia (R4, R11). A PI servo compares VS2 (low-passed) with
-* VREF, M5C's saturation edge less ~0.1 V, and drives VB1, the foot of Rbias1, through a follower.
+* tia_servo: the low-frequency path of jortia (R4, R11, R18, R19). A PI servo compares VS2 (low-passed)
+* with VREF, M5C's saturation edge less ~0.1 V, and drives VB1, the foot of Rbias1, through a follower.
+* Its large-signal route (notes F24) is keyed on time: a fast path slews C_INT down only while X has sat
+* on its low rail for ~1 us (an ambient step; a return rails X for 0.3-0.5 us), and a ceiling returns
+* C_INT's charge once VS2 is a few tens of mV over VREF (where the gain rises fastest). Both are off at rest.
 .subckt tia_servo VS2 VB1 X VBN VBP VBPC VBK VDD VSS
 * Sense low-pass: 250 kOhm, 0.4 pF to VDD: 1.6 MHz, far above the servo's crossover; light on VS2 (F14).
 XRS   VS2  VS2F VSS rppd w=0.5u l=481u b=0
@@ -23,11 +26,15 @@ XPBO  ND   NB   VDD  VDD  sg13_hv_pmos w=5.6u l=4u ng=1
 * NDI/NDO: turn PBO's current around into VC; long for matching.
 XNDI  ND   ND   VSS  VSS  sg13_hv_nmos w=4u l=16u ng=1
 XNDO  VC   ND   VSS  VSS  sg13_hv_nmos w=4u l=16u ng=1
-* RP: 100 kOhm, the proportional term gm_s*RP ~0.025 V/V (VS2 -> VB1, ~1.3 uS at IN): the servo's
-* crossing with the C2 path near 0.2 MHz, under the CF band.
+* RP + RF: 108 kOhm, the proportional term gm_s*RP ~0.027 V/V (VS2 -> VB1, ~1.4 uS at IN): the servo's
+* crossing with the C2 path near 0.2 MHz, under the CF band; 100 kOhm in all left lf_peak_db 0.1 dB
+* higher than before RF (F24), 108 lowers it and costs cf_band ~3 % at fast_cold. RF sits under NI, where the
+* fast path and the ceiling act: their I*RF (80 mV at 10 uA) moves VC but is not stored in C_INT, which
+* is the overshoot that repays C2's charge after a step (F24: 4 kOhm left VS2 low, 12 kOhm overshot).
 XRP   VC   NI   VSS  rppd w=0.5u l=192u b=0
+XRF   NI   NF   VSS  rppd w=1u l=30.7u b=0
 * C_INT: 30 pF, the integral; the PI zero 1/(RP*C_INT) near 50 kHz.
-XCINT NI   VSS  cap_cmim w=141u l=141u
+XCINT NF   VSS  cap_cmim w=141u l=141u
 * MBF: follower onto VB1, 20 uA sink (MBFI, 1:2.5 of the diode); it takes the DC input current
 * (+-5 uA) from Rbias1 (F2). L = 4 um: its drain is on VDD.
 XMBF  VDD  VC   VB1  VSS  sg13_hv_nmos w=16u l=4u ng=1
@@ -53,4 +60,35 @@ XMDSC SS   VBPC SD   VSS  sg13_hv_nmos w=1u l=1u ng=1
 XMDS  SD   VBN  VSS  VSS  sg13_hv_nmos w=1u l=2u ng=1
 XMLIM NL   VBP  VDD  VDD  sg13_hv_pmos w=1.5u l=1u ng=1
 XMSU  NI   S    NL   VDD  sg13_hv_pmos w=1u l=0.5u ng=1
+* Fast path down (R18). XD: X through 4 MOhm (rhigh) and 0.175 pF, 0.7 us: 0.25 uS on X above 0.23 MHz
+* (1 MOhm lowered A0 enough to lift lf_peak_db by 0.07 dB, F24).
+XRXD  X    XD   VSS  rhigh w=0.5u l=1470u b=0
+XCXD  XD   VSS  cap_cmim w=10.8u l=10.8u
+* MXT: 2 uA from VBP (M5's line, 1:575). MXR: weak (W/L 1/3), gate on VSS: it holds XS ~1.3 V and takes
+* the tail until X and XD are both below ~0.25-0.37 V over the corners (X's rail 0.07-0.12 V; an echo
+* pair takes X no lower than 0.68 V). MXD, MXD2: W/L 4, in series, so both X now and X 0.7 us ago must
+* be low; not wider, their gate is on X (~10 fF: 23 fF cost 1.7 MHz of bandwidth at slow_hot, F24).
+* Bulks on XS (a well of their own): X at VSS puts no more than ~1.5 V on a gate.
+XMXT  XS   VBP  VDD  VDD  sg13_hv_pmos w=2.1u l=2u ng=1
+XMXR  VSS  VSS  XS   XS   sg13_hv_pmos w=1u l=3u ng=1
+XMXD  XM   X    XS   XS   sg13_hv_pmos w=4u l=1u ng=1
+XMXD2 NXF  XD   XM   XS   sg13_hv_pmos w=4u l=1u ng=1
+* NXF/NXFO: x5, 10 uA out of NI (C_INT slews ~0.3 V/us); it stops as soon as X leaves its rail, i.e.
+* once VB1 has passed its new level (F24: 20 uA limit-cycled, a fixed 10 uA with RF did not).
+XNXF  NXF  NXF  VSS  VSS  sg13_hv_nmos w=2u l=2u ng=1
+XNXFO NI   NXF  VSS  VSS  sg13_hv_nmos w=10u l=2u ng=1
+* Ceiling (R19): once VS2 is ~1 nVt (25-40 mV) over VREF, current enters NI. MCA/MCB: undegenerated pair
+* on MCT's tail (~5 uA), MCA's gate on VS2 itself (VS2F's 0.1 us lag let a return's overshoot through:
+* +4.4 % at 2 us, F24; ~10 fF on VS2), bulks on SC (an isolated p-well: VS2 reaches 3.3 V at fast_cold).
+* MCT2 (0.7 of MCT, same type and L) mirrored by PCR/MCR sources 0.7 of the tail into H2: MCA passes it
+* only above VREF + nVt*ln(7/3); at rest it is 0.2 of the tail short and H2 sits at VDD. PH2 takes the
+* excess, PHO2 gives it x10 into NI (up to ~15 uA).
+XMCA  H2   VS2  SC   SC   sg13_hv_nmos w=4u l=1u ng=1
+XMCB  VDD  VREF SC   SC   sg13_hv_nmos w=4u l=1u ng=1
+XMCT  SC   VBN  VSS  VSS  sg13_hv_nmos w=8u l=2u ng=1
+XMCT2 PCR  VBN  VSS  VSS  sg13_hv_nmos w=5.6u l=2u ng=1
+XPCR  PCR  PCR  VDD  VDD  sg13_hv_pmos w=4u l=2u ng=1
+XMCR  H2   PCR  VDD  VDD  sg13_hv_pmos w=4u l=2u ng=1
+XPH2  H2   H2   VDD  VDD  sg13_hv_pmos w=2u l=1u ng=1
+XPHO2 NI   H2   VDD  VDD  sg13_hv_pmos w=20u l=1u ng=1
 .ends tia_servo

@@ -19,6 +19,10 @@ R16-R24): the test or run that shows it, and its state now. Runs named below:
 - **P**: ``make test``'s pytest (tests/).
 - **A**: the attempts at the two open rows, each on a copy of the tree with its edit (records in
   notes/attempts/, listed as out_of_reach in signoff/jortia.toml).
+- **E3**: the CI run of ``.ci/run`` (``make test``: ``signoff run signoff/jortia.toml`` and the drawn
+  blocks) at the commit README.md's results table names, with the servo's large-signal route
+  (notes F24), the model's passive fit and cards, and the rows ambient_step_5ua, overload_window and
+  model_pulse.
 
 .. list-table::
    :header-rows: 1
@@ -163,23 +167,41 @@ R16-R24): the test or run that shows it, and its state now. Runs named below:
        an include, not as an extracted device.
    * - R18
      - A 5 uA ambient step blinds the part for 10-20 us
-     - none yet: row ambient_step_5ua is not built
-     - Open: the DC path's large-signal route is the next piece of work; the current rows
-       ambient_step (1 uA) and overload_recovery hold (E2).
+     - row ambient_step_5ua (ambient bench: a train of 40 uA probes 5-50 us after each edge of a 5 uA
+       step, 1 us edges, against the same train at rest; tt, slow_cold, slow_hot, fast_hot); the
+       stability rows phase_margin_servo, cf_band and ac's ``lf_peak_db`` with the path fitted;
+       ``make recovery`` (doc/recovery.csv); notes F24 (the discriminant with its numbers, four
+       attempts)
+     - Before (80149bf, tt): amb5_err_pct 79.1 %. A large-signal route in tia_servo keyed on time: a
+       10 uA slew of C_INT while X has sat on its low rail for ~1 us, stopping as X leaves it, RF
+       under C_INT, and a ceiling a few tens of mV over VREF; both off at rest. Figures of run E3
+       in the state of R19 below. Closed.
    * - R19
      - Recovery from one strong return overshoots
-     - none yet: row overload_window is not built
-     - Open, with R18. The keeper of R17 (tia_keep) moves the return's recovery: overload_recovery
-       0.45 % at slow_cold (E2; 0.28 % on the same circuit without the keeper, notes F23).
+     - row overload_window (overload bench: a train of probes 2-20 us after one 800 uA x 5 ns
+       return; the same four corners); row overload_recovery stays
+     - Before (80149bf, tt): ovl_window_err_pct 16.5 %. A return rails X for 0.3-0.5 us, under the
+       slew's dwell; the ceiling returns the integral's wind-up within ~1 us. E3: see README
+       (ambient_step_5ua, overload_window, lf_peak_db against 80149bf's 4.18/3.49/4.43/4.66/3.76 dB
+       at tt/slow_hot/slow_cold/fast_cold/fast_hot). Closed.
    * - R20
      - The Verilog-A model diverges in any transient
-     - none yet: row model_pulse is not built
-     - Open. The model bench's VS2 fit still allows a negative r_vsd; only its starting point was
-       held inside its bounds (it failed at fast_cold with the keeper's capacitance on VS2).
+     - row model_pulse (model bench: a 40 uA, 5 ns pulse through the model, its corner's card,
+       against the transistors; every corner); cards in model/cards/ (``make cards``) and
+       tests/after_signoff/test_cards.py (the run's cards equal the committed ones); tests/
+       test_model.py (the .va's defaults are the tt card; the example deck runs)
+     - Every fitted element passive: the negative-r_vsd branch is gone, the fit's bounds start at
+       zero, the bench checks before it writes a card; MKP's current from VS2 into OUT1 is a
+       controlled term (fast_cold's model gave 11.3 kOhm against 4.70 before). The datasheet holds the
+       example deck and what the model leaves out. E3: model_pulse in README. Closed.
    * - R21
      - A tester's file with one line lost gives a wrong code
-     - none yet: the file checks are not built
-     - Open; tests/cases/production/ was recomputed for k 3.175 only.
+     - tests/test_production.py runs every file in tests/cases/production/ against the exit its
+       first comments state (P): 15- and 17-value lists, values in Ohm and MOhm, a target in Ohm, no
+       code 8 (exit 2), out-of-window parts that are plausible (exit 1)
+     - A list holds exactly 16 values, code 8 must be there, values and target outside 0.17-150
+       kOhm are file errors (exit 2), never a code or a rejected part; the command runs from any
+       folder. Closed.
    * - R23
      - Only the core is drawn, and IN is long
      - none yet: the four other leaves (and now tia_trim and tia_keep) and the top are schematic

@@ -12,7 +12,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ROOT / "circuits"
-ALLOWED = {"sg13_hv_nmos", "sg13_hv_pmos", "rppd", "cap_cmim", "isolbox"}
+ALLOWED = {"sg13_hv_nmos", "sg13_hv_pmos", "rppd", "rhigh", "cap_cmim", "isolbox"}
 CONFIG = tomllib.loads((ROOT / "signoff" / "jortia.toml").read_text())
 LEAVES = CONFIG["library"]["cells"]
 

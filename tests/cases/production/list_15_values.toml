@@ -4,6 +4,10 @@
 # Read as codes 0..14, code 8 would be 5.05862 (the part's code 9): code* = 7.496 -> 7 at 4.945
 # (the part's code 8, -1.1 %), while the part's code 7 is 4.83138 kOhm (-3.37 %, outside 2.5 %).
 # A list holds exactly 16 values (codes 0..15); 15 is a file error, not a shifted part.
+# The file names the trim model's constants it was computed for (the defaults move with the
+# circuit: trim/constants.py), so that the case keeps its place at the window's edge.
+k = 3.175
+alpha = 0.0098
 part = "line-lost"
 measured = [
     4.14968,

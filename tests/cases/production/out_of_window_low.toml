@@ -4,5 +4,9 @@
 # earlier 4.2996 is 0.18 % outside and was outside the k = 2.633 window too), paired with
 # edge_low's 4.3073.
 # Expected: exit 1, OutOfWindow, codes asked 8, no code.
+# The file names the trim model's constants it was computed for (the defaults move with the
+# circuit: trim/constants.py), so that the case keeps its place at the window's edge.
+k = 3.175
+alpha = 0.0098
 part = "window-low"
 measured = { 8 = 4.3072, 15 = 5.0, 14 = 4.9 }

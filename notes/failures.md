@@ -329,3 +329,63 @@ or plain ngspice runs of the blocks at the time; the current figures are in READ
   1 mA for 10 us gives M2 2.76 V and VS2F 3.29 V. The keeper holds VS2 at ~3.29-3.30 V whatever the
   overload's size and length, so MA stays just under 3.3 V: its margin is the thinnest of the part,
   and a lower clamp level for VS2F than the keeper's is the next step if the rating tightens.
+
+## F24 A 5 uA ambient step and one strong return (review R18, R19)
+- Symptom (plain ngspice on the extracted core at 80149bf, tt, a train of 40 uA probes against the
+  same train at rest): after a 5 uA step on (1 us edge) the probe reads -79 % 5 us after the edge and
+  -37 % at 10 us; after the step off +4.3 % at 5 us; after one 800 uA x 5 ns return +25.5 % at 3 us,
+  +18.8 % at 5 us and +4.4 % at 7 us. The new benches at 80149bf (`signoff sim ... ambient|overload
+  --corner tt`): amb5_err_pct 79.1, ovl_window_err_pct 16.5.
+- Cause, from the waveforms (VS2, VB1, VC, X, IN):
+  - Step on: 5 uA needs VB1 ~98 mV lower (VC 172 mV: MBF follows VC with ~0.57 V/V). X rails 0.1 us
+    before the edge ends and the linear servo slews VC at its limit, 11.8 mV/us (0.36 uA into
+    30 pF), for ~13 us. The step off is faster only because the start-up detector (X near VDD) feeds
+    3 uA into C_INT.
+  - Return: IN clamps, X rails for ~0.5 us and VS2 sits ~1.75 V low for ~1.5 us. The PI integrates
+    that excursion (VC -45 mV at 2 us); once the C2 loop has brought VS2 back, VB1 is ~24 mV low, X
+    rises and VS2 overshoots +0.24 V, and the integral unwinds at its slow rate for ~8 us.
+  - The gain is far more sensitive above VS2's rest than below it (VREF shifted by an offset, probe
+    at rest, extracted core): tt +0.05/+0.10/+0.15 V give +0.6/+1.6/+6.0 %, -0.2/-0.4/-0.6 V give
+    -0.8/-1.3/-2.1 %; slow_cold +0.9/+3.7/+11 % and -1.3/-1.35/-1.4 %. So VS2 must be back within
+    about +0.05 V (up) and -0.4 V (down) by the probe.
+- The discriminant. Any linear path from VS2 to IN adds an admittance beside sC2; the CF band
+  (cf_band, lf_peak_db) keeps it under ~1.3 uS at IN (the servo's crossing near 0.2 MHz), so a linear
+  path needs VS2 ~4 V off to carry 5 uA: only an integral (slewing) can, and its slew is what a return
+  must not trigger. Numbers (extracted core, plain ngspice): a return keeps X under ~0.4 V for 0.3-0.5
+  us and VS2 below VREF - 0.3 V for ~1.5 us (tt, slow_hot); an echo pair of 80 uA takes X no lower
+  than 0.68 V (slow_hot; 0.78-1.33 V at the other corners); a 5 uA step holds X on its rail at
+  0.07-0.12 V until VB1 has moved. So the slew is keyed on X having sat on its rail for ~1 us (a
+  dwell), and it stops as soon as X leaves the rail (VB1 has passed its new level). Its overshoot is
+  what repays C2's charge (~1.7 pC at the rail) afterwards, so a resistor (RF) under the node where
+  the slew acts keeps that overshoot off C_INT's state. Upward, the keeper pins VS2 short of X's rail,
+  and the gain rises within tens of mV, so the other path is a ceiling keyed on size but set a few
+  tens of mV over VREF, where nothing of normal operation reaches and the gain error is still ~0.5 %:
+  it also returns the integral's wind-up from a return (VS2's overshoot) within ~1 us.
+- Attempts (each in a copy of the circuits, plain ngspice, extracted core; a train of probes 2, 3,
+  5, 7, 10, 20 us after the edge's or the return's end against the same train at rest):
+  1. Behavioural fast path only: 5 uA into C_INT while X < 0.4 V (or > VDD - 0.5 V) for longer than
+     a 1 us RC dwell on that flag. tt: step on +64 % at 5 us (VC 58 mV past its level: the linear
+     integral winds during the repay, and the fast path stops late); off +4.3 %; return +18.8 % at
+     5 us. With 10 uA and 4 kOhm under C_INT: on +51 %, return +12 %.
+  2. Behavioural hold of the linear integral below the window (VS2F < VREF - 0.3 V) with attempt 1's
+     fast path: return within 2.0 % from 2 us, but step on +76 % at 5 us (the state below the window
+     is held without end). A fast path keyed on VS2's window alone: return +65.8 % (a return stays out
+     of the window longer than 0.7 us). A hold released after a 2.2 us dwell (notes/attempts/
+     dc_path_prototype.sp) met both at tt, behaviourally.
+  3. Behavioural fast path (10 uA while X < 0.35 V for a 1 us dwell), a ceiling (100 uS over VREF +
+     50 mV) and 8 kOhm under C_INT, no hold: within 1.7 % at tt, slow_cold, slow_hot and fast_hot (5
+     us on for the steps, 2 us on for the return). 20 uA limit-cycled; 4 kOhm left VS2 low at 5 us.
+  4. Transistors (kept, circuits/tia_servo.sp): the X detector (a PMOS pair, MXR weak with its gate on
+     VSS, MXD and MXD2 on X and on X through a 0.7 us RC), NXFO's 10 uA, the ceiling (an undegenerated
+     pair against a reference of 0.7 of its tail from the same device type, x10 into NI) and RF. On the
+     way: the ceiling's reference from VBP against a tail from VBN moved its threshold from ~0 (fast_cold,
+     on at rest) to ~+0.13 V (slow_hot); sensing VS2F instead of VS2 let a return's overshoot through
+     (+4.4 % at 2 us, tt; VS2F lags 0.1 us); 4 and 12 kOhm for RF (slow_cold, step on -2.1 % at 5 us);
+     X through 1 MOhm rppd and MXD 10 um wide cost 1.2-1.7 MHz of bandwidth at slow_hot (the
+     resistor model's capacitance and the gate on X): 4 MOhm rhigh and 4 um; 100 kOhm in RP + RF left
+     lf_peak_db ~0.08 dB over its value before, 108 kOhm puts it under.
+- State: met. Train runs on the kept circuit before RP's last change (tt, slow_cold, slow_hot,
+  fast_hot): steps within 1.1 % from 5 us, the return within 1.4 % from 2 us, an echo pair and an
+  80 uA pulse within 0.6 %; the whole run's figures are in README (rows ambient_step_5ua,
+  overload_window). Left: the fast path's dwell keeps ~1 us of memory (XD recovers with its RC), and
+  a return within ~1 us after a step's settling starts the slew at once.
