@@ -6,7 +6,11 @@
 * Prints pm_deg (the lowest of codes 0, 8 and 15), pm_c0_deg, pm_c8_deg,
 * pm_c15_deg, fc_mhz (code 8 crossover), t10_db (loop gain at 10 MHz, code 8), a0 (|v(X)/v(IN)|
 * at 100 kHz with the loop broken, code 8: the input stage's low-frequency gain, R7), pm_servo_deg
-* and fs_khz (the servo loop's crossover).
+* and fs_khz (the servo loop's crossover); pm_servo_ceil_deg and fs_ceil_khz: the same with the
+* servo's ceiling engaged (R19: a 1 uA test current drawn from the servo's node NI, which the ceiling
+* returns with VS2 over VREF: the linear pair gives at most 0.36 uA; VS2's rise, vs2_ceil_mv). The fast
+* path cannot be engaged in a small-signal run: it acts only while X is on its rail, where the C2
+* loop is open; the ambient bench's settling shows it.
 .include sources.inc
 .include ../circuits/tia_wells.sp
 Xbias  iref vbn vbnc1 vbp vbpc vbpx vbk vbf vdd 0 tia_bias
@@ -25,6 +29,8 @@ IPM  0  xg dc 0 ac 0
 * servo loop probe: servo output vb1s -> vb1 (foot of Rbias1)
 VPS  vb1s vb1 dc 0 ac 0
 IPS  0  vb1 dc 0 ac 0
+* test current for the ceiling's run (zero until alter): out of the servo's NI
+IENG xservo.ni 0 dc 0
 .control
 alter @ipd[acmag] = 0
 foreach c 0 15 8
@@ -94,5 +100,33 @@ let pms = 180 + phs - 360*floor((180 + phs)/360)
 let fsk = fs/1e3
 echo "pm_servo_deg = $&pms"
 echo "fs_khz = $&fsk"
+* servo loop, code 8, with the ceiling engaged
+op
+let vs2r = v(vs2)
+set vs2rs = "$&vs2r"
+alter @ieng[dc] = 1u
+alter @ips[acmag] = 0
+alter @vps[acmag] = 1
+op
+let vs2c = 1e3*(v(vs2) - $vs2rs)
+set vs2cs = "$&vs2c"
+ac dec 40 10 100meg
+let tv = -v(vb1s)/v(vb1)
+set run1 = $curplot
+alter @vps[acmag] = 0
+alter @ips[acmag] = 1
+ac dec 40 10 100meg
+let ti = -i(vps)/(i(vps) + 1)
+let ts = ({$run1}.tv*ti - 1)/({$run1}.tv + ti + 2)
+let tsdb = db(ts)
+let tsph = 180/pi*cph(ts)
+meas ac fsc when tsdb=0 fall=last
+meas ac phc find tsph when tsdb=0 fall=last
+let pmc = 180 + phc - 360*floor((180 + phc)/360)
+let fsck = fsc/1e3
+let vs2c = $vs2cs
+echo "pm_servo_ceil_deg = $&pmc"
+echo "fs_ceil_khz = $&fsck"
+echo "vs2_ceil_mv = $&vs2c"
 .endc
 .end

@@ -82,7 +82,8 @@ XNXFO NI   NXF  VSS  VSS  sg13_hv_nmos w=10u l=2u ng=1
 * +4.4 % at 2 us, F24; ~10 fF on VS2), bulks on SC (an isolated p-well: VS2 reaches 3.3 V at fast_cold).
 * MCT2 (0.7 of MCT, same type and L) mirrored by PCR/MCR sources 0.7 of the tail into H2: MCA passes it
 * only above VREF + nVt*ln(7/3); at rest it is 0.2 of the tail short and H2 sits at VDD. PH2 takes the
-* excess, PHO2 gives it x10 into NI (up to ~15 uA).
+* excess, PHO2 gives it x3 into NI (up to ~4.5 uA): with the ceiling engaged the servo loop keeps
+* 30-33 deg (loop bench, pm_servo_ceil_deg; x10 had none, x1 let a return's overshoot through, F24).
 XMCA  H2   VS2  SC   SC   sg13_hv_nmos w=4u l=1u ng=1
 XMCB  VDD  VREF SC   SC   sg13_hv_nmos w=4u l=1u ng=1
 XMCT  SC   VBN  VSS  VSS  sg13_hv_nmos w=8u l=2u ng=1
@@ -90,5 +91,5 @@ XMCT2 PCR  VBN  VSS  VSS  sg13_hv_nmos w=5.6u l=2u ng=1
 XPCR  PCR  PCR  VDD  VDD  sg13_hv_pmos w=4u l=2u ng=1
 XMCR  H2   PCR  VDD  VDD  sg13_hv_pmos w=4u l=2u ng=1
 XPH2  H2   H2   VDD  VDD  sg13_hv_pmos w=2u l=1u ng=1
-XPHO2 NI   H2   VDD  VDD  sg13_hv_pmos w=20u l=1u ng=1
+XPHO2 NI   H2   VDD  VDD  sg13_hv_pmos w=6u l=1u ng=1
 .ends tia_servo

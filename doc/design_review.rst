@@ -169,7 +169,8 @@ R16-R24): the test or run that shows it, and its state now. Runs named below:
      - A 5 uA ambient step blinds the part for 10-20 us
      - row ambient_step_5ua (ambient bench: a train of 40 uA probes 5-50 us after each edge of a 5 uA
        step, 1 us edges, against the same train at rest; tt, slow_cold, slow_hot, fast_hot); the
-       stability rows phase_margin_servo, cf_band and ac's ``lf_peak_db`` with the path fitted;
+       stability rows phase_margin_servo, cf_band and ac's ``lf_peak_db`` with the path fitted, and
+       the loop bench's ``pm_servo_ceil_deg`` with the ceiling engaged;
        ``make recovery`` (doc/recovery.csv); notes F24 (the discriminant with its numbers, four
        attempts)
      - Before (80149bf, tt): amb5_err_pct 79.1 %. A large-signal route in tia_servo keyed on time: a
@@ -181,7 +182,9 @@ R16-R24): the test or run that shows it, and its state now. Runs named below:
      - row overload_window (overload bench: a train of probes 2-20 us after one 800 uA x 5 ns
        return; the same four corners); row overload_recovery stays
      - Before (80149bf, tt): ovl_window_err_pct 16.5 %. A return rails X for 0.3-0.5 us, under the
-       slew's dwell; the ceiling returns the integral's wind-up within ~1 us. E3: see README
+       slew's dwell; the ceiling returns the integral's wind-up within ~1 us. With the ceiling engaged
+       the servo loop keeps ~30 deg (loop bench ``pm_servo_ceil_deg``; open: under the 50 deg held at
+       rest, F24). E3: see README
        (ambient_step_5ua, overload_window, lf_peak_db against 80149bf's 4.18/3.49/4.43/4.66/3.76 dB
        at tt/slow_hot/slow_cold/fast_cold/fast_hot). Closed.
    * - R20

@@ -7,7 +7,8 @@ schematic, `make schematic`). For each row of the configuration: the extracted f
 least margin to its limit) side by side, naming the runs and the commit they were made on. A row that the run does not take at tt (noise at slow_hot, linearity at
 slow_cold, the mismatch rows) gets its tt figure from `signoff sim signoff/jortia.toml BENCH
 --corner tt --samples 0` (no mismatch), marked so. Run: python3 doc/results.py COMMIT
-[SCHEMATIC_COMMIT] (make results; the commits the two runs were made on)."""
+[SCHEMATIC_COMMIT] (make results; the commits the two runs were made on; SCHEMATIC_COMMIT "none" when
+no schematic run was made on these circuits: that column is then left empty)."""
 import csv
 import re
 import subprocess
@@ -76,6 +77,8 @@ def figures():
 
 def read(path):
     values = {}
+    if path is None:
+        return values
     for r in csv.DictReader(path.open()):
         if r["value"]:
             values.setdefault(r["row"], []).append((r["where"], float(r["value"])))
@@ -87,12 +90,17 @@ def worst(got, lo, hi):
 
 
 def table(commit, sch_commit):
-    values, schem = read(VALUES), read(SCHEMATIC)
+    values, schem = read(VALUES), read(None if sch_commit == "none" else SCHEMATIC)
     figs = figures()
-    lines = [f"Figures of `signoff run signoff/jortia.toml` (the drawn core extracted, capacitance only) and",
-             f"of `make schematic` (every bench at its rows' corners and samples, the core as schematic),",
-             (f"both at commit {commit};" if sch_commit == commit else
-              f"at commits {commit} and {sch_commit} (the same circuits and benches);"),
+    if sch_commit == "none":
+        head = [f"Figures of `signoff run signoff/jortia.toml` (the drawn core extracted, capacitance only) at",
+                f"commit {commit}; `make schematic` was not run on these circuits, so the schematic column is empty;"]
+    else:
+        head = [f"Figures of `signoff run signoff/jortia.toml` (the drawn core extracted, capacitance only) and",
+                f"of `make schematic` (every bench at its rows' corners and samples, the core as schematic),",
+                (f"both at commit {commit};" if sch_commit == commit else
+                 f"at commits {commit} and {sch_commit} (the same circuits and benches);")]
+    lines = head + [
              "tt figures marked * are from `signoff sim ... --corner tt --samples 0` (extracted) at the commit "
              "this table was written at.",
              "",

@@ -39,13 +39,13 @@ module jortia(IN, OUT, IREF, TRIM0, TRIM1, TRIM2, TRIM3, VDD, VSS);
     parameter real r_iref = 32394.9;      // Ohm, IREF pin: V(IREF)/50 uA
     parameter real i_vdd = 0.00371367;    // A, VDD pin current besides IREF's
     // Input stage (tia_input, with the clamp on IN).
-    parameter real gm1 = 0.00963777;      // S, M1 at low frequency
+    parameter real gm1 = 0.00963776;      // S, M1 at low frequency
     parameter real f_gm1 = 2.78791e+09;   // Hz, pole of gm1 (M1C's source node)
-    parameter real r_x = 13474.3;         // Ohm, X to AC ground: A0 = gm1*r_x
+    parameter real r_x = 13474.2;         // Ohm, X to AC ground: A0 = gm1*r_x
     parameter real c_x = 3.5012e-12;      // F, C_X (dominant pole)
     parameter real r_cx = 114.542;        // Ohm, R_CX in series with C_X (lead zero)
     parameter real c_xp = 2.54723e-13;    // F, other capacitance at X
-    parameter real c_f = 7.39292e-15;     // F, IN to X
+    parameter real c_f = 7.39291e-15;     // F, IN to X
     parameter real c_in = 5.26218e-13;    // F, IN to AC ground (M1, clamp, wiring, C2's top plate)
     parameter real rbias1 = 19595.7;      // Ohm, Rbias1 (IN to VB1)
     // Second stage (tia_gain2).
@@ -56,14 +56,14 @@ module jortia(IN, OUT, IREF, TRIM0, TRIM1, TRIM2, TRIM3, VDD, VSS);
     parameter real c_t2 = -2.19139e-13;   // F, M2's transcapacitance: a term of its VCCS, no element
                                           // (C_dg != C_gd), so its sign is the transistors' own
     parameter real c_so2 = 1.62954e-13;   // F, VS2 to OUT1
-    parameter real g_kp = 1.35629e-05;    // S, the keeper MKP (tia_keep), VS2 into OUT1
+    parameter real g_kp = 1.35663e-05;    // S, the keeper MKP (tia_keep), VS2 into OUT1
     parameter real gm5 = 0.0058589;       // S, M5 (for its noise)
-    parameter real go5 = 9.36627e-07;     // S, M5 + M5C output conductance at VS2
-    parameter real c_vs2 = 4.95502e-13;   // F, VS2 to AC ground outside C1 (junctions,
+    parameter real go5 = 9.36699e-07;     // S, M5 + M5C output conductance at VS2
+    parameter real c_vs2 = 4.95509e-13;   // F, VS2 to AC ground outside C1 (junctions,
                                           // C2's bottom plate); its negative conductance near
                                           // 100 MHz is left out (R20)
-    parameter real c_vsl = 1.77294e-11;   // F, M5C's RC-filtered gate line seen at VS2 below 0.1 MHz ...
-    parameter real r_vsl = 137331;        // Ohm, ... through r_vsl
+    parameter real c_vsl = 1.77298e-11;   // F, M5C's RC-filtered gate line seen at VS2 below 0.1 MHz ...
+    parameter real r_vsl = 137329;        // Ohm, ... through r_vsl
     parameter real r2 = 995.558;          // Ohm, R2
     parameter real c_o1 = 2.30432e-13;    // F, OUT1 to AC ground (M2's drain, R2, M6's gate-drain)
     // Feedback network (tia_cfb): C1 = Cu*(24 + k1 + (1 - alpha)*code), Cu = C2/8, behind R_z.
@@ -79,19 +79,19 @@ module jortia(IN, OUT, IREF, TRIM0, TRIM1, TRIM2, TRIM3, VDD, VSS);
     parameter real c_of = 4.04798e-13;    // F, OUT to AC ground (M7C, the isolated well)
     // DC path (tia_servo): VS2 sensed through r_sense and c_sense; VB1 = v_in0 + H(s)*V(sense)
     // behind g_vb1 and C_VB1, H(s) = (kp + ki/(s + w0))*(1 + s/(2 pi f_piz))/(1 + s/(2 pi f_pi)).
-    parameter real r_sense = 227805;      // Ohm, sense resistor from VS2
+    parameter real r_sense = 221391;      // Ohm, sense resistor from VS2
     parameter real c_sense = 4.60733e-13; // F, sense capacitor (to VDD, an AC ground)
     parameter real g_vb1 = 0.000153239;   // S, the follower MBF at VB1
-    parameter real c_vb1 = 8.62705e-12;   // F, C_VB1
-    parameter real kp = 0.0333861;        // V/V, proportional term
-    parameter real ki = 10614.5;          // V/V/s, integral term
-    parameter real w0 = 48.8775;          // rad/s, the integrator's leak (finite DC gain)
-    parameter real f_pi = 901951;         // Hz, the PI's own pole (the follower's gate node) ...
-    parameter real f_piz = 2.87659e+06;   // Hz, ... and zero
+    parameter real c_vb1 = 8.62692e-12;   // F, C_VB1
+    parameter real kp = 0.0334636;        // V/V, proportional term
+    parameter real ki = 10613.8;          // V/V/s, integral term
+    parameter real w0 = 48.8823;          // rad/s, the integrator's leak (finite DC gain)
+    parameter real f_pi = 882381;         // Hz, the PI's own pole (the follower's gate node) ...
+    parameter real f_piz = 2.82332e+06;   // Hz, ... and zero
     // Noise: factors against 4kT (from the blocks' .noise at 50 MHz) and flicker coefficients.
     parameter real nf_rb1 = 1;            // Rbias1's noise against 4kT/Rbias1
     parameter real gamma1 = 0.945125;     // M1 and its load at X, gate-referred: 4kT*gamma1/gm1
-    parameter real kf1 = 3.98741e-12;     // V^2, M1 flicker: kf1/f at the gate
+    parameter real kf1 = 3.98742e-12;     // V^2, M1 flicker: kf1/f at the gate
     parameter real gamma5 = 0.858597;     // M5, M5C and their gate lines at VS2: 4kT*gamma5*gm5
     parameter real kf5 = 3.48343e-18;     // A^2, M5 flicker at VS2: kf5/f
     parameter real gamma2 = 0.948908;     // M2: 4kT*gamma2*gm2
@@ -99,9 +99,9 @@ module jortia(IN, OUT, IREF, TRIM0, TRIM1, TRIM2, TRIM3, VDD, VSS);
     parameter real nf_rz = 1.48445;       // R_z and the on switches against 4kT/R_z
     parameter real gamma6 = 2.36675;      // follower at OUT: 4kT*gamma6*gm6
     parameter real kf6 = 1.23407e-16;     // A^2, follower flicker at OUT: kf6/f
-    parameter real in_vb1 = 5.79652e-24;  // A^2/Hz, the servo's noise at VB1 (white, its 50 MHz level)
+    parameter real in_vb1 = 5.79673e-24;  // A^2/Hz, the servo's noise at VB1 (white, its 50 MHz level)
     // The RC-filtered bias lines, as current noise (nb_w + nb_kf/f)/(1 + (f/nb_f)^2) at X, VS2, OUT.
-    parameter real nb_w_x = 9.56016e-21;  // A^2/Hz, white, at X
+    parameter real nb_w_x = 9.56015e-21;  // A^2/Hz, white, at X
     parameter real nb_kf_x = 1.27177e-14; // A^2, flicker, at X
     parameter real nb_f_x = 136781;       // Hz, the lines' filter corner, at X
     parameter real nb_w_vs2 = 1.28178e-19; // A^2/Hz, at VS2

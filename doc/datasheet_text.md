@@ -140,7 +140,10 @@ ambient_step_5ua, limit 2 %, at tt, slow_cold, slow_hot and fast_hot; worst at
 {{row ambient_step_5ua where}}). The servo's large-signal route does this: once X has sat on its low
 rail for about 1 us it slews the integrator at ~0.3 V/us, and a ceiling returns the integrator's
 charge once VS2 is a few tens of mV over its set point; both are off at rest, and a return (X on its
-rail for 0.3-0.5 us) does not start the slew (notes/failures.md F24). Between the edge and 5 us after
+rail for 0.3-0.5 us) does not start the slew (notes/failures.md F24). With the ceiling engaged the
+servo loop keeps {{figmin loop.pm_servo_ceil_deg}} deg of phase margin at worst (loop bench
+`pm_servo_ceil_deg`, a 1 uA test current that only the ceiling returns; not judged, and under the
+50 deg that row phase_margin_servo holds at rest). Between the edge and 5 us after
 it the part is blind (the probe reads up to -85 % 1 us after a 5 uA step on); the recovery curves
 below show it against the delay. Ambient flicker is amplified where |Z_T| rises below the CF band:
 |Z_T|'s peak below 2 MHz is {{figmax ac.lf_peak_db}} dB over its 10 MHz value at worst (ac bench

@@ -377,15 +377,22 @@ or plain ngspice runs of the blocks at the time; the current figures are in READ
      us on for the steps, 2 us on for the return). 20 uA limit-cycled; 4 kOhm left VS2 low at 5 us.
   4. Transistors (kept, circuits/tia_servo.sp): the X detector (a PMOS pair, MXR weak with its gate on
      VSS, MXD and MXD2 on X and on X through a 0.7 us RC), NXFO's 10 uA, the ceiling (an undegenerated
-     pair against a reference of 0.7 of its tail from the same device type, x10 into NI) and RF. On the
+     pair against a reference of 0.7 of its tail from the same device type, x3 into NI) and RF. On the
      way: the ceiling's reference from VBP against a tail from VBN moved its threshold from ~0 (fast_cold,
      on at rest) to ~+0.13 V (slow_hot); sensing VS2F instead of VS2 let a return's overshoot through
      (+4.4 % at 2 us, tt; VS2F lags 0.1 us); 4 and 12 kOhm for RF (slow_cold, step on -2.1 % at 5 us);
      X through 1 MOhm rppd and MXD 10 um wide cost 1.2-1.7 MHz of bandwidth at slow_hot (the
      resistor model's capacitance and the gate on X): 4 MOhm rhigh and 4 um; 100 kOhm in RP + RF left
-     lf_peak_db ~0.08 dB over its value before, 108 kOhm puts it under.
-- State: met. Train runs on the kept circuit before RP's last change (tt, slow_cold, slow_hot,
-  fast_hot): steps within 1.1 % from 5 us, the return within 1.4 % from 2 us, an echo pair and an
-  80 uA pulse within 0.6 %; the whole run's figures are in README (rows ambient_step_5ua,
-  overload_window). Left: the fast path's dwell keeps ~1 us of memory (XD recovers with its RC), and
+     lf_peak_db ~0.08 dB over its value before, 108 kOhm puts it under. The servo loop with the
+     ceiling engaged (loop bench, a 1 uA test current out of NI that only the ceiling can return):
+     x10 into NI crossed at 3.3 MHz with no phase margin (-9 deg, tt); x3 crosses at 1.3-1.5 MHz with
+     29-33 deg (tt, fast_cold, slow_hot), x1 at 0.35-0.6 MHz with 34-49 deg but let the return's
+     overshoot through (slow_cold +3.9 % at 2 us); the ceiling fed below RF (into C_INT alone) had
+     none. x3 is kept: the rows hold with 0.4 % to spare (train runs: steps within 1.5 % from 5 us,
+     the return within 1.6 % from 2 us, four corners), and the ceiling is engaged only for the
+     microseconds of a recovery. A faster sense of the servo loop (its follower MBF, C_VB1) is
+     what would buy phase margin there.
+- State: met; the whole run's figures are in README (rows ambient_step_5ua, overload_window; loop
+  bench pm_servo_ceil_deg). Open: 29-33 deg with the ceiling engaged is under the 50 deg that the
+  small-signal servo row holds (phase_margin_servo judges the loop at rest). Left: the fast path's dwell keeps ~1 us of memory (XD recovers with its RC), and
   a return within ~1 us after a step's settling starts the slew at once.
