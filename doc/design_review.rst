@@ -184,9 +184,13 @@ R16-R24): the test or run that shows it, and its state now. Runs named below:
      - Before (80149bf, tt): ovl_window_err_pct 16.5 %. A return rails X for 0.3-0.5 us, under the
        slew's dwell; the ceiling returns the integral's wind-up within ~1 us. With the ceiling engaged
        the servo loop keeps ~30 deg (loop bench ``pm_servo_ceil_deg``; open: under the 50 deg held at
-       rest, F24). E3: see README
-       (ambient_step_5ua, overload_window, lf_peak_db against 80149bf's 4.18/3.49/4.43/4.66/3.76 dB
-       at tt/slow_hot/slow_cold/fast_cold/fast_hot). Closed.
+       rest, F24). E3: ambient_step_5ua at most 1.29 % (slow_cold),
+       overload_window at most 1.71 % (slow_hot), overload_recovery 0.04 %, ambient_step 0.04 %;
+       phase_margin_servo 69.4 deg, cf_band 1.79 MHz (fast_cold; 1.75 before), startup 31 us;
+       lf_peak_db 4.07/3.45/4.20/4.54/3.78 dB at tt/slow_hot/slow_cold/fast_cold/fast_hot against
+       80149bf's 4.18/3.49/4.43/4.66/3.76 (plain ``signoff sim ... ac``): lower at four corners, 0.02 dB
+       higher at fast_hot. Cost: bandwidth 151.9 MHz at slow_hot (153.1 before; the detector's gate and
+       resistor on X), device_voltage 3.27 V (fast_hot). Closed, with the engaged margin open.
    * - R20
      - The Verilog-A model diverges in any transient
      - row model_pulse (model bench: a 40 uA, 5 ns pulse through the model, its corner's card,
@@ -196,7 +200,8 @@ R16-R24): the test or run that shows it, and its state now. Runs named below:
      - Every fitted element passive: the negative-r_vsd branch is gone, the fit's bounds start at
        zero, the bench checks before it writes a card; MKP's current from VS2 into OUT1 is a
        controlled term (fast_cold's model gave 11.3 kOhm against 4.70 before). The datasheet holds the
-       example deck and what the model leaves out. E3: model_pulse in README. Closed.
+       example deck and what the model leaves out. E3: model_pulse at most 1.08 % (fast_hot),
+       model_noise 0.78 %. Closed.
    * - R21
      - A tester's file with one line lost gives a wrong code
      - tests/test_production.py runs every file in tests/cases/production/ against the exit its

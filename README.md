@@ -85,16 +85,18 @@ tt figures marked * are from `signoff sim ... --corner tt --samples 0` (extracte
 'tt' is the figure at 27 C, 3.3 V where the row runs at tt; rows specified at other corners only
 (noise at slow_hot, linearity at slow_cold, the mismatch rows by sample) take it from `signoff sim`
 (marked *). The last line of the extracted run is `SIGNOFF PASS`; signoff/pending holds rows of the
-project's own only (the n-well junctions, a 'tool:' row with its stand-in, and the review findings
-not built yet). The four planted circuit
-faults are caught: Rbias1 with R2's line fails noise (5.95 pA/rtHz) and the model's own noise (5.92
-pA/rtHz); M5C left out fails cf_band (5.00 MHz); bit 0's switch gate on the raw TRIM0 pin fails
-device_voltage (3.64 V at fast_hot). The stretch rows bandwidth_stretch and noise_stretch are missed
+project's own only (the n-well junctions, a 'tool:' row with its stand-in, and the whole macro, not
+built yet). The run is the CI run of `.ci/run` on a fresh clone at d86b352 (27.0 minutes on this
+machine, 8 cores). The four planted circuit faults are caught (same run): Rbias1 with R2's line fails
+noise (5.96 pA/rtHz) and the model's own noise (5.92 pA/rtHz); M5C left out fails cf_band (4.99 MHz);
+bit 0's switch gate on the raw TRIM0 pin fails device_voltage (3.64 V at fast_hot). The servo loop
+with its ceiling engaged (loop bench `pm_servo_ceil_deg`, not a row) keeps less phase margin than at
+rest (notes F24). The stretch rows bandwidth_stretch and noise_stretch are missed
 (printed, not binding; one recorded attempt at noise_stretch, notes/attempts/). The core costs bandwidth and phase margin
 less than the schematic suggests (the drawn fingers share their diffusions), and adds gain (wiring on
 VS2 counts as C1); C_X and R_z were sized on the extracted core (notes F15).
 
-The drawn blocks, `signoff run signoff/CELL.toml` at commit 913aa4c (make test; DRC, LVS, the
+The drawn blocks, `signoff run signoff/CELL.toml` at commit d86b352 (the same CI run; DRC, LVS, the
 extracted netlist; `SIGNOFF PASS` each); pictures in doc/:
 
 | cell | area | wiring | own rows (worst over the five corners) |

@@ -147,7 +147,8 @@ servo loop keeps {{figmin loop.pm_servo_ceil_deg}} deg of phase margin at worst 
 it the part is blind (the probe reads up to -85 % 1 us after a 5 uA step on); the recovery curves
 below show it against the delay. Ambient flicker is amplified where |Z_T| rises below the CF band:
 |Z_T|'s peak below 2 MHz is {{figmax ac.lf_peak_db}} dB over its 10 MHz value at worst (ac bench
-`lf_peak_db`, code 8, over the bench's corners; not judged).
+`lf_peak_db`, code 8, over the bench's corners; not judged; the large-signal route left it lower at
+four corners and 0.02 dB higher at fast_hot, notes/failures.md F24).
 
 **Echo spacing.** Two 40 uA, 5 ns echoes 100 ns apart: the second peak is within
 {{row echo_pair_40ua worst}} % of the first (row echo_pair_40ua, slow_cold, limit 2 %). Two full-scale

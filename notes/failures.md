@@ -383,7 +383,8 @@ or plain ngspice runs of the blocks at the time; the current figures are in READ
      (+4.4 % at 2 us, tt; VS2F lags 0.1 us); 4 and 12 kOhm for RF (slow_cold, step on -2.1 % at 5 us);
      X through 1 MOhm rppd and MXD 10 um wide cost 1.2-1.7 MHz of bandwidth at slow_hot (the
      resistor model's capacitance and the gate on X): 4 MOhm rhigh and 4 um; 100 kOhm in RP + RF left
-     lf_peak_db ~0.08 dB over its value before, 108 kOhm puts it under. The servo loop with the
+     lf_peak_db ~0.08 dB over its value before, 108 kOhm puts it under at four corners (0.02 dB
+     over at fast_hot; CI run at d86b352 against plain `signoff sim ... ac` at 80149bf). The servo loop with the
      ceiling engaged (loop bench, a 1 uA test current out of NI that only the ceiling can return):
      x10 into NI crossed at 3.3 MHz with no phase margin (-9 deg, tt); x3 crosses at 1.3-1.5 MHz with
      29-33 deg (tt, fast_cold, slow_hot), x1 at 0.35-0.6 MHz with 34-49 deg but let the return's
