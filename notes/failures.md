@@ -393,6 +393,10 @@ or plain ngspice runs of the blocks at the time; the current figures are in READ
      the return within 1.6 % from 2 us, four corners), and the ceiling is engaged only for the
      microseconds of a recovery. A faster sense of the servo loop (its follower MBF, C_VB1) is
      what would buy phase margin there.
+- Edges of the class (plain ngspice on d86b352's circuit, extracted core, a train of probes 2, 5, 7, 10,
+  20, 50 us after the edge's or the return's end against the same train at rest): a 10 uA step on
+  within 1.61 % from 5 us (slow_cold; 0.44 % at tt), off within 0.54 % (tt); a 1.6 mA x 5 ns return
+  within 1.66 % from 2 us (slow_hot; 1.11 % at tt).
 - State: met; the whole run's figures are in README (rows ambient_step_5ua, overload_window; loop
   bench pm_servo_ceil_deg). Open: 29-33 deg with the ceiling engaged is under the 50 deg that the
   small-signal servo row holds (phase_margin_servo judges the loop at rest). Left: the fast path's dwell keeps ~1 us of memory (XD recovers with its RC), and
