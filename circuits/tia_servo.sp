@@ -67,7 +67,7 @@ XCXD  XD   VSS  cap_cmim w=10.8u l=10.8u
 * MXT: 2 uA from VBP (M5's line, 1:575). MXR: weak (W/L 1/3), gate on VSS: it holds XS ~1.3 V and takes
 * the tail until X and XD are both below ~0.25-0.37 V over the corners (X's rail 0.07-0.12 V; an echo
 * pair takes X no lower than 0.68 V). MXD, MXD2: W/L 4, in series, so both X now and X 0.7 us ago must
-* be low; not wider, their gate is on X (~10 fF: 23 fF cost 1.7 MHz of bandwidth at slow_hot, F24).
+* be low; 4 um, not 10: W 10 um with 1 MOhm of rppd from X cost 1.2 MHz of bandwidth at slow_hot (F24).
 * Bulks on XS (a well of their own): X at VSS puts no more than ~1.5 V on a gate.
 XMXT  XS   VBP  VDD  VDD  sg13_hv_pmos w=2.1u l=2u ng=1
 XMXR  VSS  VSS  XS   XS   sg13_hv_pmos w=1u l=3u ng=1
@@ -78,8 +78,8 @@ XMXD2 NXF  XD   XM   XS   sg13_hv_pmos w=4u l=1u ng=1
 XNXF  NXF  NXF  VSS  VSS  sg13_hv_nmos w=2u l=2u ng=1
 XNXFO NI   NXF  VSS  VSS  sg13_hv_nmos w=10u l=2u ng=1
 * Ceiling (R19): once VS2 is ~1 nVt (25-40 mV) over VREF, current enters NI. MCA/MCB: undegenerated pair
-* on MCT's tail (~5 uA), MCA's gate on VS2 itself (VS2F's 0.1 us lag let a return's overshoot through:
-* +4.4 % at 2 us, F24; ~10 fF on VS2), bulks on SC (an isolated p-well: VS2 reaches 3.3 V at fast_cold).
+* on MCT's tail (~5 uA in a DC sweep of the pair alone at tt's bias levels), MCA's gate on VS2 itself (VS2F's 0.1 us lag let a return's overshoot through:
+* +4.4 % at 2 us, F24; its gate adds ~0.07 units to k, i.e. ~9 fF on VS2), bulks on SC (an isolated p-well: VS2 reaches 3.3 V at fast_cold).
 * MCT2 (0.7 of MCT, same type and L) mirrored by PCR/MCR sources 0.7 of the tail into H2: MCA passes it
 * only above VREF + nVt*ln(7/3); at rest it is 0.2 of the tail short and H2 sits at VDD. PH2 takes the
 * excess, PHO2 gives it x3 into NI (up to ~4.5 uA): with the ceiling engaged the servo loop keeps

@@ -219,3 +219,24 @@ R16-R24): the test or run that shows it, and its state now. Runs named below:
      - none yet
      - Open; the datasheet now states the device ratings with their conditions and the power-up
        figure (R17).
+   * - R25
+     - The gain depends on the last pulse (the keeper MKP conducts at rest)
+     - none yet: bench next_shot and its row are not built
+     - Open (the next issue on the circuit). The model bench now carries MKP's current as a
+       controlled term (~11 uA at rest at fast_cold, R20).
+   * - R26
+     - With IREF absent the supply lands on single devices
+     - none yet: the stress bench has no IREF = 0 case; row device_voltage_powerup not built
+     - Open.
+   * - R27
+     - The bandwidth row will not survive the macro's wiring on OUT1
+     - none yet: no run with 50 fF added on OUT1
+     - Open; this release's servo route cost 1.2 MHz more at slow_hot (151.9 MHz, E3; notes F24).
+   * - R28
+     - The follower's current source is not cascoded
+     - none yet
+     - Open.
+   * - R29
+     - The gain-mode plan could not be built
+     - the plan was revised (architecture, gain modes); no gain mode is built
+     - Open until the gain-mode release.
