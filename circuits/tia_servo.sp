@@ -67,7 +67,7 @@ XCXD  XD   VSS  cap_cmim w=10.8u l=10.8u
 * MXT: 2 uA from VBP (M5's line, 1:575). MXR: weak (W/L 1/3), gate on VSS: it holds XS ~1.3 V and takes
 * the tail until X and XD are both below ~0.25-0.37 V over the corners (X's rail 0.07-0.12 V; an echo
 * pair takes X no lower than 0.68 V). MXD, MXD2: W/L 4, in series, so both X now and X 0.7 us ago must
-* be low; 4 um, not 10: W 10 um with 1 MOhm of rppd from X cost 1.2 MHz of bandwidth at slow_hot (F24).
+* be low; 4 um, not 10: W 10 um with 1 MOhm of rppd from X cost 1.7 MHz of bandwidth at slow_hot, these 1.2 (F24).
 * Bulks on XS (a well of their own): X at VSS puts no more than ~1.5 V on a gate.
 XMXT  XS   VBP  VDD  VDD  sg13_hv_pmos w=2.1u l=2u ng=1
 XMXR  VSS  VSS  XS   XS   sg13_hv_pmos w=1u l=3u ng=1
