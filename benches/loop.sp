@@ -22,7 +22,7 @@ Xtrim  t0 t1 t2 t3 g0 g1 g2 g3 0 tia_trim
 Xcfb   in vs2 g0 g1 g2 g3 0 tia_cfb
 Xfol   out1 out vbf vdd 0 tia_follower
 Xwells vs2 n5 out 0 tia_wells
-Xkeep  vs2 out1 vbn vdd 0 tia_keep
+Xkeep  vs2 out1 vbpc vdd 0 tia_keep
 * main loop probe: X (input stage) -> xg (gate of M2)
 VPM  x  xg dc 0 ac 0
 IPM  0  xg dc 0 ac 0

@@ -204,7 +204,7 @@ def gain2_deck(op: dict) -> str:
     v = "i(vx) i(vs) i(vo)"
     return ("Xbias iref vbn vbnc1 vbpb vbpc vbpx vbk vbf vdd 0 tia_bias\nVDD vdd 0 {vdd}\nIREF vdd iref 50u\n"
             "VGP vbp vbpb dc 0 ac 0\nXg2 x vs2 out1 vbp vbpc vbk n5 vdd 0 tia_gain2\n"
-            f"{WELLS}Xwells vs2 n5 w_out 0 tia_wells\nXkeep vs2 out1 vbn vdd 0 tia_keep\n"
+            f"{WELLS}Xwells vs2 n5 w_out 0 tia_wells\nXkeep vs2 out1 vbpc vdd 0 tia_keep\n"
             f"VX x 0 dc {op['v(xdut.x)']!r}\nVS vs2 0 dc {op['v(xdut.vs2)']!r}\n"
             f"VO out1 0 dc {op['v(xdut.out1)']!r}\nHS ss 0 VS 1\nHO so 0 VO 1\n.control\nop\n" + WR
             + sweep(src, "vx", "g2_ac_vx.txt", v) + sweep(src, "vs", "g2_ac_vs.txt", v)
@@ -467,8 +467,8 @@ def params_gain2(r: Runner, kt4: float) -> dict:
     cgs2, cgd2 = -im("x", "s"), -im("x", "o")
     c_t2 = im("o", "x") + cgd2
     c_so2 = -im("s", "o")
-    # The keeper MKP (tia_keep; its gate GK a diode under VDD): where it conducts at rest (fast_cold),
-    # a transconductance from VS2 into OUT1, which the ports' rows would book as conductances of VS2 and
+    # The keeper MKP (tia_keep; its gate GK on VBPC at rest): whatever it conducts at rest, a
+    # transconductance from VS2 into OUT1, which the ports' rows would book as conductances of VS2 and
     # OUT1 to ground (a VS2 current lost to Z_T). y_kp = -(y_os + y_ox - y_so) - s*cgd2 is zero for M2
     # alone; it leaves both rows, and the model keeps its 1 MHz conductance g_kp (a controlled source;
     # how it falls above ~10 MHz only moves the split of VS2's current between M2 and MKP, both into

@@ -15,5 +15,5 @@ Xtrim  TRIM0 TRIM1 TRIM2 TRIM3 G0 G1 G2 G3 VSS tia_trim
 Xcfb   IN VS2 G0 G1 G2 G3 VSS tia_cfb
 Xfol   OUT1 OUT VBF VDD VSS tia_follower
 Xwells VS2 N5 OUT VSS tia_wells
-Xkeep  VS2 OUT1 VBN VDD VSS tia_keep
+Xkeep  VS2 OUT1 VBPC VDD VSS tia_keep
 .ends jortia

@@ -29,12 +29,15 @@ XNDO  VC   ND   VSS  VSS  sg13_hv_nmos w=4u l=16u ng=1
 * RP + RF: 108 kOhm, the proportional term gm_s*RP ~0.027 V/V (VS2 -> VB1, ~1.4 uS at IN): the servo's
 * crossing with the C2 path near 0.2 MHz, under the CF band; 100 kOhm in all left lf_peak_db 0.1 dB
 * higher than before RF (F24), 108 lowers it and costs cf_band ~3 % at fast_cold. RF sits under NI, where the
-* fast path and the ceiling act: their I*RF (80 mV at 10 uA) moves VC but is not stored in C_INT, which
+* fast path and the ceiling act: their I*RF (80 mV at 15 uA) moves VC but is not stored in C_INT, which
 * is the overshoot that repays C2's charge after a step (F24: 4 kOhm left VS2 low, 12 kOhm overshot).
-XRP   VC   NI   VSS  rppd w=0.5u l=192u b=0
-XRF   NI   NF   VSS  rppd w=1u l=30.7u b=0
-* C_INT: 30 pF, the integral; the PI zero 1/(RP*C_INT) near 50 kHz.
-XCINT NF   VSS  cap_cmim w=141u l=141u
+* With C_INT 45 pF, RF is 5.3 kOhm and RP 103 kOhm: the same I*RF for the fast path's 1.5x current.
+XRP   VC   NI   VSS  rppd w=0.5u l=197u b=0
+XRF   NI   NF   VSS  rppd w=1u l=20.5u b=0
+* C_INT: 45 pF, the integral; the PI zero 1/(RP*C_INT) near 35 kHz. 30 pF stored more of a pulse's dip
+* of VS2, so VS2 came back ~60 mV over rest 2 us after an 80 uA pulse, near M5C's edge, and a probe
+* then read +1.0 % at fast_cold (R25, notes F25); 45 pF reads 0.42 % (next_shot).
+XCINT NF   VSS  cap_cmim w=172.7u l=172.7u
 * MBF: follower onto VB1, 20 uA sink (MBFI, 1:2.5 of the diode); it takes the DC input current
 * (+-5 uA) from Rbias1 (F2). L = 4 um: its drain is on VDD.
 XMBF  VDD  VC   VB1  VSS  sg13_hv_nmos w=16u l=4u ng=1
@@ -73,17 +76,20 @@ XMXT  XS   VBP  VDD  VDD  sg13_hv_pmos w=2.1u l=2u ng=1
 XMXR  VSS  VSS  XS   XS   sg13_hv_pmos w=1u l=3u ng=1
 XMXD  XM   X    XS   XS   sg13_hv_pmos w=4u l=1u ng=1
 XMXD2 NXF  XD   XM   XS   sg13_hv_pmos w=4u l=1u ng=1
-* NXF/NXFO: x5, 10 uA out of NI (C_INT slews ~0.3 V/us); it stops as soon as X leaves its rail, i.e.
-* once VB1 has passed its new level (F24: 20 uA limit-cycled, a fixed 10 uA with RF did not).
+* NXF/NXFO: x7.5, 15 uA out of NI (C_INT slews ~0.3 V/us); it stops as soon as X leaves its rail, i.e.
+* once VB1 has passed its new level (F24, at C_INT 30 pF: 20 uA limit-cycled, a fixed 10 uA with RF did
+* not). With 45 pF, 10 uA read 2.13 % at slow_cold in ambient_step_5ua, 15 uA with the ceiling at x3
+* 1.94 % (F25).
 XNXF  NXF  NXF  VSS  VSS  sg13_hv_nmos w=2u l=2u ng=1
-XNXFO NI   NXF  VSS  VSS  sg13_hv_nmos w=10u l=2u ng=1
+XNXFO NI   NXF  VSS  VSS  sg13_hv_nmos w=15u l=2u ng=1
 * Ceiling (R19): once VS2 is ~1 nVt (25-40 mV) over VREF, current enters NI. MCA/MCB: undegenerated pair
 * on MCT's tail (~5 uA in a DC sweep of the pair alone at tt's bias levels), MCA's gate on VS2 itself (VS2F's 0.1 us lag let a return's overshoot through:
 * +4.4 % at 2 us, F24; its gate adds ~0.07 units to k, i.e. ~9 fF on VS2), bulks on SC (an isolated p-well: VS2 reaches 3.3 V at fast_cold).
 * MCT2 (0.7 of MCT, same type and L) mirrored by PCR/MCR sources 0.7 of the tail into H2: MCA passes it
 * only above VREF + nVt*ln(7/3); at rest it is 0.2 of the tail short and H2 sits at VDD. PH2 takes the
-* excess, PHO2 gives it x3 into NI (up to ~4.5 uA): with the ceiling engaged the servo loop keeps
-* 30-33 deg (loop bench, pm_servo_ceil_deg; x10 had none, x1 let a return's overshoot through, F24).
+* excess, PHO2 gives it x4.5 into NI (up to ~7 uA; x3 into C_INT's former 30 pF, the same slew): with
+* the ceiling engaged the servo loop keeps 30.2 deg at fast_cold (loop bench, pm_servo_ceil_deg; at
+* 30 pF x10 had none, x1 let a return's overshoot through, F24).
 XMCA  H2   VS2  SC   SC   sg13_hv_nmos w=4u l=1u ng=1
 XMCB  VDD  VREF SC   SC   sg13_hv_nmos w=4u l=1u ng=1
 XMCT  SC   VBN  VSS  VSS  sg13_hv_nmos w=8u l=2u ng=1
@@ -91,5 +97,5 @@ XMCT2 PCR  VBN  VSS  VSS  sg13_hv_nmos w=5.6u l=2u ng=1
 XPCR  PCR  PCR  VDD  VDD  sg13_hv_pmos w=4u l=2u ng=1
 XMCR  H2   PCR  VDD  VDD  sg13_hv_pmos w=4u l=2u ng=1
 XPH2  H2   H2   VDD  VDD  sg13_hv_pmos w=2u l=1u ng=1
-XPHO2 NI   H2   VDD  VDD  sg13_hv_pmos w=6u l=1u ng=1
+XPHO2 NI   H2   VDD  VDD  sg13_hv_pmos w=9u l=1u ng=1
 .ends tia_servo
