@@ -13,14 +13,14 @@
 * loop is open; the ambient bench's settling shows it.
 .include sources.inc
 .include ../circuits/tia_wells.sp
-Xbias  iref vbn vbnc1 vbp vbpc vbpx vbk vbf vdd 0 tia_bias
+Xbias  iref vbn vbnc1 vbp vbpc vbpx vbk vbf vdd 0 vbfc tia_bias
 Xservo vs2 vb1s x vbn vbp vbpc vbk vdd 0 tia_servo
 Xin    in x vb1 vbnc1 vbpx vdd 0 tia_input
 Xclamp in vbn vdd 0 tia_clamp
 Xg2    xg vs2 out1 vbp vbpc vbk n5 vdd 0 tia_gain2
 Xtrim  t0 t1 t2 t3 g0 g1 g2 g3 0 tia_trim
 Xcfb   in vs2 g0 g1 g2 g3 0 tia_cfb
-Xfol   out1 out vbf vdd 0 tia_follower
+Xfol   out1 out vbf vdd 0 vbfc tia_follower
 Xwells vs2 n5 out 0 tia_wells
 Xkeep  vs2 out1 vbpc vdd 0 tia_keep
 * main loop probe: X (input stage) -> xg (gate of M2)

@@ -172,7 +172,7 @@ def top_deck() -> str:
 # The n-well junctions that the top carries (circuits/tia_wells.sp): VS2's and N5's with the second
 # stage, OUT's with the follower (the other two then on nodes of their own).
 WELLS = f".include {ROOT / 'circuits' / 'tia_wells.sp'}\n"
-BIAS = "Xbias iref vbn vbnc1 vbp vbpc vbpx vbk vbf vdd 0 tia_bias\nVDD vdd 0 {vdd}\nIREF vdd iref 50u\n"
+BIAS = "Xbias iref vbn vbnc1 vbp vbpc vbpx vbk vbf vdd 0 vbfc tia_bias\nVDD vdd 0 {vdd}\nIREF vdd iref 50u\n"
 
 
 def sweep(sources: list, source: str, wr: str, vectors: str) -> str:
@@ -202,7 +202,7 @@ def input_deck(op: dict) -> str:
 def gain2_deck(op: dict) -> str:
     src = ["vx", "vs", "vo", "vgp"]
     v = "i(vx) i(vs) i(vo)"
-    return ("Xbias iref vbn vbnc1 vbpb vbpc vbpx vbk vbf vdd 0 tia_bias\nVDD vdd 0 {vdd}\nIREF vdd iref 50u\n"
+    return ("Xbias iref vbn vbnc1 vbpb vbpc vbpx vbk vbf vdd 0 vbfc tia_bias\nVDD vdd 0 {vdd}\nIREF vdd iref 50u\n"
             "VGP vbp vbpb dc 0 ac 0\nXg2 x vs2 out1 vbp vbpc vbk n5 vdd 0 tia_gain2\n"
             f"{WELLS}Xwells vs2 n5 w_out 0 tia_wells\nXkeep vs2 out1 vbpc vdd 0 tia_keep\n"
             f"VX x 0 dc {op['v(xdut.x)']!r}\nVS vs2 0 dc {op['v(xdut.vs2)']!r}\n"
@@ -231,7 +231,7 @@ def cfb_deck(op: dict, vdd: float) -> str:
 
 def follower_deck(op: dict) -> str:
     src = ["vo1", "vout"]
-    return (BIAS + "Xfol out1 out vbf vdd 0 tia_follower\n"
+    return (BIAS + "Xfol out1 out vbf vdd 0 vbfc tia_follower\n"
             f"{WELLS}Xwells w_vs2 w_n5 out 0 tia_wells\n"
             f"VO1 out1 0 dc {op['v(xdut.out1)']!r}\nVOUT out 0 dc {op['v(out)']!r}\nHO so 0 VOUT 1\n"
             ".control\nop\n" + WR

@@ -6,14 +6,14 @@
 * holds M2 within its rating when X rails in an overload's recovery (R17).
 .include tia_wells.sp
 .subckt jortia IN OUT IREF TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS
-Xbias  IREF VBN VBNC1 VBP VBPC VBPX VBK VBF VDD VSS tia_bias
+Xbias  IREF VBN VBNC1 VBP VBPC VBPX VBK VBF VDD VSS VBFC tia_bias
 Xservo VS2 VB1 X VBN VBP VBPC VBK VDD VSS tia_servo
 Xin    IN X VB1 VBNC1 VBPX VDD VSS tia_input
 Xclamp IN VBN VDD VSS tia_clamp
 Xg2    X VS2 OUT1 VBP VBPC VBK N5 VDD VSS tia_gain2
 Xtrim  TRIM0 TRIM1 TRIM2 TRIM3 G0 G1 G2 G3 VSS tia_trim
 Xcfb   IN VS2 G0 G1 G2 G3 VSS tia_cfb
-Xfol   OUT1 OUT VBF VDD VSS tia_follower
+Xfol   OUT1 OUT VBF VDD VSS VBFC tia_follower
 Xwells VS2 N5 OUT VSS tia_wells
 Xkeep  VS2 OUT1 VBPC VDD VSS tia_keep
 .ends jortia

@@ -1,6 +1,6 @@
 * tia_bias: bias mirror of jortia from the 50 uA bench reference into IREF. Every gate line leaves
 * through an RC low-pass (0.16 MHz, R5) to its own rail (PMOS lines to VDD, R9); nothing self-biased.
-.subckt tia_bias IREF VBN VBNC1 VBP VBPC VBPX VBK VBF VDD VSS
+.subckt tia_bias IREF VBN VBNC1 VBP VBPC VBPX VBK VBF VDD VSS VBFC
 * MN0: reference diode, 20 um at 50 uA (~0.74 V). MN0T: a second diode, lifts IREF to ~1.6 V for the cascodes.
 XMN0T IREF IREF NB0 VSS sg13_hv_nmos w=20u l=0.45u ng=2
 XMN0  NB0  NB0  VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2
@@ -47,4 +47,15 @@ XCF7  VBK  VSS  cap_cmim w=57.7u l=57.7u
 * VBF lagged VDD by 1.2 % and psrr lost 2 dB (notes F21).
 XRF8  NP   VBF  VDD rppd w=0.5u l=385u b=0
 XCF8  VBF  VDD  cap_cmim w=115u l=115u
+* VBFC: the gate line of the follower's cascode M7C (R28), a line of its own, VDD-referenced.
+* MN4, MN4C: one 10 um finger of MN0, 25 uA into MPF, cascoded as MN1..MN3.
+XMN4  N4C  NB0  VSS VSS sg13_hv_nmos w=10u l=0.45u ng=1
+XMN4C NFC  IREF N4C VSS sg13_hv_nmos w=10u l=0.45u ng=1
+* MPF: L = 0.5 um as M7C, so their Vth track; 1 um, dense, so Vsg = M7C's Vsg plus M7's Vdsat plus
+* 0.15-0.21 V (five corners): M7 stays saturated, M7C keeps OUT's swing.
+XMPF  NFC  NFC  VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+* RF9, CF9: 200 kOhm and 5 pF to VDD, as the other PMOS lines (M7C's gate-drain overlap is
+* screened by M7's r_o, so 5 pF suffices here).
+XRF9  NFC  VBFC VDD rppd w=0.5u l=385u b=0
+XCF9  VBFC VDD  cap_cmim w=57.7u l=57.7u
 .ends tia_bias
