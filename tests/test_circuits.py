@@ -106,3 +106,26 @@ def test_cfb_is_what_its_generator_writes():
     gen = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(gen)
     assert (CIRCUITS / "tia_cfb.sp").read_text() == gen.deck()
+
+
+def test_follower_sink_is_cascoded_on_a_line_of_its_own():
+    """R28: M7's current reaches OUT through its cascode M7C, whose gate is VBFC, tia_bias's last
+    port, a line that the top cell wires from the bias block to the follower and to nothing else."""
+    _, fports, fbody = subckt(CIRCUITS / "tia_follower.sp")
+    _, bports, _ = subckt(CIRCUITS / "tia_bias.sp")
+    assert fports[-1] == "VBFC" and bports[-1] == "VBFC"
+    mos = {c.split()[0].upper(): c.split()[1:5] for c in fbody if instance_cell(c) == "sg13_hv_pmos"}
+    d7, g7, s7, _ = mos["XM7"]
+    d7c, g7c, s7c, _ = mos["XM7C"]
+    assert (g7, s7) == ("VBF", "VDD") and d7 == s7c and d7 != "OUT"
+    assert (d7c, g7c) == ("OUT", "VBFC")
+    _, _, top = subckt(CIRCUITS / "jortia.sp")
+    nets = {}
+    for card in top:
+        cell, words = instance_cell(card), card.split()
+        ports = subckt(CIRCUITS / f"{cell}.sp")[1]
+        nets[cell] = dict(zip(ports, words[1:1 + len(ports)]))
+    line = nets["tia_bias"]["VBFC"]
+    assert nets["tia_follower"]["VBFC"] == line
+    assert [c for c, n in nets.items() if line in n.values()] == ["tia_bias", "tia_follower"]
+    assert line not in (nets["tia_bias"][p] for p in bports[:-1])
