@@ -8,11 +8,15 @@ parameters 3.0 V. The supply reaches 3.6 V.
 
 At the point's corner ($SIGNOFF_HEADER: process, temperature, supply), the fixture
 (benches/fixture.inc) around circuits/jortia.sp over the leaf cells ($SIGNOFF_NETLIST, the drawn
-core extracted), at trim codes 0 (every switch off) and 15 (every TRIM pin on VDD), four cases:
+core extracted), at trim codes 0 (every switch off) and 15 (every TRIM pin on VDD), five cases:
   rest      the operating point, and 2 us of transient from it;
   pulse     80 uA, 5 ns (1 ns edges) at 50 ns, as benches/pulse.sp; 2 us;
   clamp     1 mA for 1 us at 1 us into the PD model, as benches/clamp.sp; 20 us after it;
-  return    one 800 uA x 5 ns return at 1 us, as benches/overload.sp; 20 us after it.
+  return    one 800 uA x 5 ns return at 1 us, as benches/overload.sp; 20 us after it;
+  iref0     IREF absent (review R26: an SoC idles a channel by removing IREF), VDD at the corner's
+            level, the input quiet: the operating point with IREF = 0 (where a long idle ends),
+            and from the operating point with IREF, IREF falling from 50 uA to 0 in 1 us at 1 us
+            and staying 0 for 200 us.
 Every MOS instance is found by parsing the netlists (the leaf cells, Magic's per-finger devices
 included, under the top's hierarchy and the fixture), and its terminals' nets are saved by their
 flattened names. For each device the largest |Vgs|, |Vgd|, |Vgb| and |Vds| over time is taken.
@@ -23,7 +27,8 @@ device (instance, type, w, l, nets), pair, case and code of each, and the worst 
 Not judged: power-up, the power bench's two ramps (VDD from 0 in 1 us and in 1 ms, IREF final
 20 us after VDD; the TRIM pins of code 15 follow VDD), each run until 150 us after IREF is final.
 Prints powerup_over_us, the longest total time any device pair spends above 3.3 V in either ramp
-at either code; the log names the device and says whether it is still above at the end.
+at either code; the log names the device and says whether it is still above at the end, and the
+largest voltage in the ramps (all devices, and those shorter than the specification's L).
 
 Each deck, its log and its raw files are written into $SIGNOFF_DIR. Exits non-zero when a
 simulation fails (an ngspice exit status, or a line that benches/ngshared.py's ERROR matches), a
@@ -388,6 +393,10 @@ CASES = [
     ("clamp", "0 0 1u 0 1.001u 1m 2u 1m 2.001u 0", "tran 1n 22u 0 20n"),
     ("return", "0 0 1u 0 1.001u 800u 1.005u 800u 1.006u 0", "tran 1n 21u 0 10n"),
 ]
+# IREF absent (R26): (name, IREF's waveform, the transient), the input quiet; the last case of a
+# case deck (IREF stays altered), its operating point with IREF = 0 after the transient. Steps of
+# at most 500 ns: the peaks agreed within 0.2 mV with 200 ns and 1 us (fast_hot, one run each).
+IDLE = ("iref0", "0 50u 1u 50u 2u 0", "tran 10n 202u 0 500n")
 
 
 def deck_text(header: str, netlist: str, save: list[str], control: str) -> str:
@@ -407,11 +416,14 @@ def deck_text(header: str, netlist: str, save: list[str], control: str) -> str:
 
 
 def code_control(code: int) -> str:
-    """Operating point and the four cases at one trim code; one raw file each."""
+    """Operating point and the five cases at one trim code; one raw file each (two for iref0)."""
     lines = [f"alter @vt{b}[dc] = {(code >> b) & 1} * @vdd[dc]" for b in range(4)]
     lines += ["op", f"write c{code}_op.raw"]
     for name, source, tran in CASES:
         lines += [f"alter @icase[pwl] = [ {source} ]", tran, f"write c{code}_{name}.raw"]
+    name, iref, tran = IDLE
+    lines += ["alter @icase[pwl] = [ 0 0 1 0 ]", f"alter @iref[pwl] = [ {iref} ]", tran,
+              f"write c{code}_{name}.raw", "alter @iref[dc] = 0", "op", f"write c{code}_{name}_op.raw"]
     return "\n".join(lines)
 
 
@@ -473,7 +485,8 @@ def main() -> int:
               f"{os.environ.get('SIGNOFF_VDD', '?')} V, {os.environ.get('SIGNOFF_TEMP', '?')} C")
         runner = Runner(folder)
         # The four decks (cases and power-up, codes 0 and 15) are independent: one ngspice process
-        # each, at once, so that the bench's time is its longest deck's (each deck one thread).
+        # each, at once, so that the bench's time is its longest deck's (each deck one thread). iref0
+        # rides in the case decks: a deck of its own would be a fifth process on a shared machine.
         decks = [(f"stress_c{code}", code_control(code)) for code in CODES] + \
                 [(f"stress_p{code}", powerup_control(code)) for code in CODES]
         with ThreadPoolExecutor(max_workers=len(decks)) as pool:
@@ -482,15 +495,18 @@ def main() -> int:
         found: list[Peak] = []
         for code in CODES:
             found += peaks(read_raw(folder / f"c{code}_op.raw"), mos, "rest", code)
-            for name, *_ in CASES:
+            for name, *_ in CASES + [IDLE]:
                 found += peaks(read_raw(folder / f"c{code}_{name}.raw"), mos, name, code)
+            found += peaks(read_raw(folder / f"c{code}_{IDLE[0]}_op.raw"), mos, IDLE[0], code)
         over: list[tuple[float, Mos, str, str, int, bool]] = []
+        ramp_peaks: list[Peak] = []
         for code in CODES:
             for name, *_ in RAMPS:
                 v = read_raw(folder / f"p{code}_{name}.raw")
                 missing = [n for n in save if n not in v]
                 if missing or "time" not in v:
                     raise BenchError(f"{name}, code {code}: no vector for {(missing or ['time'])[0]}")
+                ramp_peaks += peaks(v, mos, name, code)
                 for m in mos:
                     for pair in PAIRS:
                         y = pair_voltage(v, m, pair)
@@ -508,7 +524,7 @@ def main() -> int:
           + (top_short.text() if top_short else "none (no such device)"))
     print("worst of each case and code:")
     for code in CODES:
-        for case in [c[0] for c in CASES]:
+        for case in [c[0] for c in CASES + [IDLE]]:
             print(f"  {worst([q for q in found if q.case == case and q.code == code]).text()}")
     n_over = len(offenders(found, 10 ** 6, V_RATED))
     print(f"devices over {V_RATED} V: {n_over}; the largest 10 (a device's worst pair, case and code):")
@@ -534,6 +550,10 @@ def main() -> int:
         secs, m, pair, ramp, code, _ = back[0]
         print(f"  the longest of those back under {V_RATED} V by the end: {secs * 1e6:.4g} us |V{pair}| "
               f"of {m.describe()}, {ramp}, code {code}")
+    ramp_short = worst([p for p in ramp_peaks if p.mos.short])
+    print(f"  largest in the ramps: {worst(ramp_peaks).text()}")
+    print("  largest in the ramps, devices shorter than the specification's L: "
+          + (ramp_short.text() if ramp_short else "none (no such device)"))
     powerup = ranked[0][0] if ranked else 0.0
 
     print(f"v_max_v = {top.value:.5g}")
