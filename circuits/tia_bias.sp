@@ -4,7 +4,7 @@
 * MN0: reference diode, 20 um at 50 uA (~0.74 V). MN0T: a second diode, lifts IREF to ~1.6 V for the cascodes.
 XMN0T IREF IREF NB0 VSS sg13_hv_nmos w=20u l=0.45u ng=2
 XMN0  NB0  NB0  VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2
-* RSB: standby current from VDD into the two diodes (~2.1 MOhm), so that with IREF absent (an idled
+* RSB: standby current from VDD into the two diodes (2.0 MOhm at tt), so that with IREF absent (an idled
 * channel, IREF later than VDD) the lines hold at ~2 % of their bias instead of collapsing (R26):
 * 1.03 uA at tt, 0.70-1.45 uA over the corners; with IREF present it adds 0.83 uA (1.7 %) at tt.
 XRSB  VDD  IREF VSS rppd w=0.5u l=4000u b=0
