@@ -401,3 +401,52 @@ or plain ngspice runs of the blocks at the time; the current figures are in READ
   bench pm_servo_ceil_deg). Open: 29-33 deg with the ceiling engaged is under the 50 deg that the
   small-signal servo row holds (phase_margin_servo judges the loop at rest). Left: the fast path's dwell keeps ~1 us of memory (XD recovers with its RC), and
   a return within ~1 us after a step's settling starts the slew at once.
+
+## F25 The next shot's gain, the follower's cascode and bandwidth for OUT1's wiring (review R25, R27, R28)
+- Symptom (R25; bench next_shot at 85cfc67, `signoff sim signoff/jortia.toml next_shot --corner C
+  --samples 0`, extracted core): next_shot_pct 3.13 % at fast_cold (probe 2 us after the pulse; 0.23-
+  0.47 % at the other corners); the keeper MKP carried 11.1 uA at rest there (0.025-0.55 uA elsewhere).
+- Cause: MKP's gate sat a PMOS diode under VDD, and VS2 rests 0.61 V (fast_cold) to 0.88 V (slow_hot)
+  under VDD; VS2 came back ~61 mV over rest 2 us after the pulse and MKP's current moved with it. A DC
+  sweep of MKP alone (each corner's rest levels) showed that a gate on VBPC, the line VREF is MF's
+  weak-inversion Vsg above, leaves 2-9 nA at rest at every corner (MKP's body effect keeps it under
+  MF's density); but on a fixed gate no single device goes from nA at rest to ~1 mA within the 0.24 V
+  that fast_cold leaves between VS2's rest and 3.23 V (MA's gate).
+- Fix, the keeper: MKP's gate rests on VBPC through RKG (200 kOhm); a sense MKQ (a fifth of MKP, gate
+  on VBPC) mirrored x10 into GK pulls it down once VS2 is ~0.1 V over rest: 0.5-2 nA at rest, ~1 mA at
+  0.18-0.30 V over rest (DC sweep), so MKP shrank 200 -> 40 um. With it (plain ngspice, clamp case,
+  1 mA for 1 us): VS2 at most 3.19 V at fast_cold (3.28 before), 3.10 V at fast_hot, OUT1 no lower
+  than 0.45 V (without any keeper: 3.56 V and 0.06 V at fast_hot).
+- Then VS2's return itself: fast_cold still read +1.02 % at 2 us (40 uA probes 1, 2, 5 us after the
+  pulse, plain ngspice). The gain rises with VS2's DC (VREF offset, probe at rest: fast_cold
+  -0.22/+0.36/+1.00 % at -30/+30/+60 mV, slow_cold +0.77 % at +30 mV; M5C nears its edge: VREF's
+  offset under it is MF's weak-inversion term, by hand ~35 mV cold and ~70 mV hot), and the PI's integral stores the pulse's ~0.4 V dip of
+  VS2, which comes back +35 to +60 mV over rest 1.5-2.5 us after the pulse. Attempts:
+  1. VREF lower (MFI's current /3, l 1 -> 3 um): next_shot 0.48 % at fast_cold, but echo_pair_80ua
+     2.41 % at slow_hot (1.18 % before): the second echo's room is VS2's rest. MFI /2: 0.66 % and
+     1.87 %. Not kept.
+  2. C_INT 30 -> 45 pF alone: next_shot 0.41 % at fast_cold, but ambient_step_5ua 2.13 % at slow_cold
+     (the fast path and the ceiling slew 1.5x slower). C_INT 60 pF: 0.34 % (plain ngspice), not run
+     further (area).
+  3. The integral /1.5 by the pair's gm (degeneration 960 -> 1490 um) with RP x1.5 (P term kept):
+     next_shot 0.51 %, ambient 1.38 %, overload_window 1.59 %, but cf_band 2.07 MHz at fast_cold.
+  4. C_INT 45 pF with the fast path 15 uA: ambient 1.94 % at slow_cold (the ceiling still x3).
+  5. Kept: C_INT 45 pF, fast path 15 uA, ceiling x4.5, RF 8 -> 5.3 kOhm and RP 100 -> 103 kOhm (the
+     same slews and I*RF as before into 1.5x the capacitor): next_shot 0.42 % at fast_cold, 0.07-0.35 %
+     elsewhere; ambient_step_5ua 1.21 % and overload_window 1.58 % at their worst corners before (slow_cold,
+     slow_hot); phase_margin_servo 74.2 deg, pm_servo_ceil_deg 30.2 deg, cf_band 1.81 MHz and
+     lf_peak_db 4.42 dB at fast_cold (4.54 before). Cost: C_INT's area x1.5 (~0.01 mm2 more).
+  The planted fault keeper_onset_vdd (the gate back on a PMOS diode under VDD) reads 11.5 % at
+  fast_cold (MKP 15 uA at rest), 0.2 % at tt.
+- R27 (`signoff sim ... ac --corner slow_hot`, a 50 fF capacitor added on OUT1 in the top cell in a
+  copy of the tree): with the new keeper and the cascoded follower, 156.4 MHz unloaded and 151.7 MHz
+  with 50 fF. M6 (the follower, its gate on OUT1) 450, 400 and 800 um instead of 600 gave 151.2,
+  150.8 and 151.1 MHz with 50 fF (the follower's pole into OUT's 1 pF, not only OUT1's load). C_X
+  48.5 -> 47.1 um (tia_input, drawn): 156.8 MHz with 50 fF added, 161.7 MHz without; phase_margin
+  70.5 deg at fast_hot (71.8 before), 72.2 at tt.
+- R28 (a helper's runs, `signoff sim ... psrr|ac|pulse|noise|power`): M7C (624/0.5 um) on VBFC, a
+  new line of tia_bias (MPF diode, 25 uA from MN4/MN4C, 200 kOhm and 5 pF to VDD). psrr at slow_cold
+  32.69 -> 34.30 dB (worst corner), bandwidth at slow_hot 151.86 -> 152.20 MHz, linearity 0.099 %
+  (slow_cold) and 0.133 % (slow_hot), noise at slow_hot unchanged (2.975 pA/rtHz), power 12.47 mW at
+  tt. A narrower M7C (312 um) gave 151.79 MHz at slow_hot (OUT1's bandwidth fell, 157.5 -> 156.1
+  MHz): 624 um kept.
