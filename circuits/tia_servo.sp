@@ -48,7 +48,8 @@ XCVB1 VB1  VSS  cap_cmim w=81.6u l=81.6u
 * feeds MLIM's ~3 uA into C_INT; in operation X stays >= 1.2 V below VDD and MSU is off.
 * MDET's gate sees X through RDG, and MDG1-2 (two PMOS diodes from VDD, W/L 8) hold that gate
 * ~2.2 V under VDD when X floors on an overload (~14 uA through RDG, fast_cold): |Vgs| of MDET under the kit's
-* 3.3 V (R17; was 3.58 V). At rest X is 1.3-1.5 V under VDD, under the diodes' knee: RDG carries nA.
+* 3.3 V (R17; was 3.58 V). At rest X is 1.3-1.6 V under VDD, near the diodes' knee: MDG1-2 feed X through
+* RDG ~0.3 uA at tt, ~1-2 uA hot, <0.1 uA cold (GD - X at the operating point over RDG's ~100 kOhm).
 XRDG  X    GD   VSS  rppd w=0.5u l=192u b=0
 XMDG1 GD1  GD1  VDD  VDD  sg13_hv_pmos w=4u l=0.5u ng=1
 XMDG2 GD   GD   GD1  VDD  sg13_hv_pmos w=4u l=0.5u ng=1
