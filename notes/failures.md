@@ -412,11 +412,18 @@ or plain ngspice runs of the blocks at the time; the current figures are in READ
   weak-inversion Vsg above, leaves 2-9 nA at rest at every corner (MKP's body effect keeps it under
   MF's density); but on a fixed gate no single device goes from nA at rest to ~1 mA within the 0.24 V
   that fast_cold leaves between VS2's rest and 3.23 V (MA's gate).
-- Fix, the keeper: MKP's gate rests on VBPC through RKG (200 kOhm); a sense MKQ (a fifth of MKP, gate
-  on VBPC) mirrored x10 into GK pulls it down once VS2 is ~0.1 V over rest: 0.5-2 nA at rest, ~1 mA at
-  0.18-0.30 V over rest (DC sweep), so MKP shrank 200 -> 40 um. With it (plain ngspice, clamp case,
-  1 mA for 1 us): VS2 at most 3.19 V at fast_cold (3.28 before), 3.10 V at fast_hot, OUT1 no lower
-  than 0.45 V (without any keeper: 3.56 V and 0.06 V at fast_hot).
+- Fix, the keeper: a sense MKQ with its gate on VBPC, mirrored x10 into RKG (200 kOhm), pulls MKP's
+  gate GK down once VS2 is ~0.15 V over rest, so MKP shrank 200 -> 40 um. First cut: GK returned to
+  VBPC, MKQ a fifth of MKP: 0.5-2 nA at rest, ~1 mA at 0.18-0.30 V over rest (DC sweep); in the clamp
+  case (plain ngspice, 1 mA for 1 us) VS2 at most 3.19 V at fast_cold (3.28 before), 3.10 V at
+  fast_hot, OUT1 no lower than 0.45 V (without any keeper: 3.56 V and 0.06 V at fast_hot). But the
+  whole run (`signoff run`, 4 of 27 trim points and the stress bench's power-up at slow_cold) found a
+  second state: the mirror's current through RKG loaded VBPC's 200 kOhm filter, VBPC fell to 1.2 V and
+  the keeper latched on (the model bench's block deck converged there: model_pulse 79 %, g_kp 6.7 mS
+  at fast_cold), and source stepping failed. Kept: RKG to VDD (only MKQ's gate on VBPC), MKQ 2/5 of
+  MKP: under 1 nA at rest, ~1 mA at 0.18-0.30 V over rest, VS2 3.18 V for 1 mA at fast_cold (8 um:
+  3.20 V); the trim points, the model bench (model_pulse 0.44 % at fast_cold) and the stress bench
+  at slow_cold converge.
 - Then VS2's return itself: fast_cold still read +1.02 % at 2 us (40 uA probes 1, 2, 5 us after the
   pulse, plain ngspice). The gain rises with VS2's DC (VREF offset, probe at rest: fast_cold
   -0.22/+0.36/+1.00 % at -30/+30/+60 mV, slow_cold +0.77 % at +30 mV; M5C nears its edge: VREF's
@@ -436,8 +443,9 @@ or plain ngspice runs of the blocks at the time; the current figures are in READ
      elsewhere; ambient_step_5ua 1.21 % and overload_window 1.58 % at their worst corners before (slow_cold,
      slow_hot); phase_margin_servo 74.2 deg, pm_servo_ceil_deg 30.2 deg, cf_band 1.81 MHz and
      lf_peak_db 4.42 dB at fast_cold (4.54 before). Cost: C_INT's area x1.5 (~0.01 mm2 more).
-  The planted fault keeper_onset_vdd (the gate back on a PMOS diode under VDD) reads 11.5 % at
-  fast_cold (MKP 15 uA at rest), 0.2 % at tt.
+  The planted fault keeper_onset_vdd (the sense back on a PMOS diode under VDD) reads 36 % at
+  fast_cold (MKP 0.8 mA at rest), 0.35 % at tt. With the kept keeper next_shot reads 0.51 % at
+  fast_cold (0.42 % with the first cut).
 - R27 (`signoff sim ... ac --corner slow_hot`, a 50 fF capacitor added on OUT1 in the top cell in a
   copy of the tree): with the new keeper and the cascoded follower, 156.4 MHz unloaded and 151.7 MHz
   with 50 fF. M6 (the follower, its gate on OUT1) 450, 400 and 800 um instead of 600 gave 151.2,
