@@ -19,5 +19,8 @@ XRKG GK   VDD  VSS  rppd w=0.5u l=385u b=0
 XMKQ Q    VBPC VS2  VDD  sg13_hv_pmos w=16u l=0.5u ng=2
 * MQD/MQO: x10 from MKQ into GK: 0.5 uA of MKQ pulls GK 1 V; L 1 um for matching at nA.
 XMQD Q    Q    VSS  VSS  sg13_hv_nmos w=1u l=1u ng=1
-XMQO GK   Q    VSS  VSS  sg13_hv_nmos w=10u l=1u ng=1
+XMQO QC   Q    VSS  VSS  sg13_hv_nmos w=10u l=1u ng=1
+* MQC: cascode, gate on VBPC (~VDD - 1.2 V): GK rests at VDD, and MQO alone carried it (3.60 V at
+* rest, 3.73 V as OUT1's step kicked GK over VDD, fast_cold, stress bench); it only passes current.
+XMQC GK   VBPC QC   VSS  sg13_hv_nmos w=10u l=1u ng=1
 .ends tia_keep

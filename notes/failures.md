@@ -458,3 +458,49 @@ or plain ngspice runs of the blocks at the time; the current figures are in READ
   (slow_cold) and 0.133 % (slow_hot), noise at slow_hot unchanged (2.975 pA/rtHz), power 12.47 mW at
   tt. A narrower M7C (312 um) gave 151.79 MHz at slow_hot (OUT1's bandwidth fell, 157.5 -> 156.1
   MHz): 624 um kept.
+
+## F26 With IREF absent the supply lands on single devices (review R26): missed, four attempts
+- Symptom (stress bench's case iref0, added here: the operating point with IREF = 0 and 200 us after
+  IREF falls from 50 uA to 0 in 1 us, VDD at the corner's level, codes 0 and 15; `signoff sim
+  signoff/jortia.toml stress --corner C`): before any repair 3.59-3.60 V at fast_hot (MCP's
+  gate-bulk 3.55, MCT2 3.49, M7 3.47, MN1C-MN3C 3.35-3.37 V); powerup_over_us ~110 us at the fast
+  corners: the same state fills the 20 us before IREF arrives in both ramps.
+- Cause: with IREF gone every bias line collapses, and each branch with one device between a rail
+  and a node that follows the other rail carries the supply. With a small standby bias the servo
+  still parks its integrator at 0 (X reaches only ~0.6-0.8 V, VS2 stays under VREF), so MBF (drain on
+  VDD, source VB1), PAO, PHO2 and MSU each carry the whole supply; VBPC goes to VDD - 0.7 V and VREF
+  with it (MB's gate-bulk, MF 3.40 V at fast_cold); when IREF falls in 1 us, C_INT holds M1's current
+  while the load MPX collapses and X sits on its floor (MPX 3.57 V).
+- Attempts (a helper's runs, each `signoff sim ... stress`, fast corners unless named):
+  1. Kept: RSB, a 2 MOhm rppd from VDD into the reference diodes: ~1 uA standby (0.70-1.45 uA over
+     the corners; 0.83 uA, 1.7 %, more reference with IREF present at tt, power 12.42 -> 12.62 mW).
+     The bias block's own devices are back inside (MN1C-MN3C 2.70 V, MCP 3.21 V at fast_hot); still
+     3.60 V (MBF, PAO, PHO2, MSU at the operating point with IREF = 0), powerup ~110 us.
+  2. More standby (up to 12 uA, 25 % of IREF): the servo holds from ~12 uA and fast_hot passes, but
+     MA/MB read 3.24 V at fast_cold and the idle power rises 25 %. Not kept.
+  3. Cascodes in the servo (PMOS, gate VBK, own wells) under PAO, PHO2 and MSU, MBF's drain on a PMOS
+     diode with a bleed: MBF, PAO, PHO2 fixed; MSU 3.37 V at fast_cold (both devices off, the node
+     between them set by leakage), MB/MF and PBO (3.26 V) unchanged. Not kept.
+  4. A designed off state (notes/attempts/device_voltage-4-off_state.patch, against 586edd4): an
+     absence detector IDLE in tia_bias (a current comparison of MN0's 1/20 against a rhigh reference),
+     VREF and VBPC tied to a standby diode level while IDLE is high, a floor under NI, MBF's drain on a
+     PMOS diode, a second tail for the servo's pair, bleeds into NC1 and NK, and IREF's removal no
+     faster than 1 ms (a datasheet rule). tt, slow_cold, slow_hot, fast_hot within 3.23 V, 2.94 V and
+     1 us; fast_cold 3.257 V (MB/MF near the end of the fall), 3.038 V on M2 (short), 2.31 us at
+     power-up (MDSL with VBK low, MPX, MXT, M2). It cost psrr at slow_cold 1.9 dB (32.50 dB), bandwidth
+     0.6 MHz and lf_peak_db 0.7 dB at slow_hot, and the transient's operating points passed or failed
+     source stepping with small size changes (wider MPDS/MPCT/MVR passed fast_cold's iref0, 3.202 V
+     and 2.972 V, but four operating points failed). Not kept.
+- State: missed; rows device_voltage (3.3 V, the iref0 case counted) and device_voltage_powerup (1 us)
+  pending with these attempts (out_of_reach in signoff/jortia.toml). In operation with IREF present
+  (rest, an 80 uA pulse, 1 mA for 1 us, one 800 uA return) every device is within 3.23 V (the
+  keeper, F25). What is left: an off state whose switches act with enough gate drive at fast_cold,
+  checked for convergence (an operating point then a transient) at every corner and code before each
+  stress run, and a start-up that holds VBK and X within their levels in the 1 us ramp; the datasheet
+  states IREF's sequencing meanwhile.
+- Open after the kept keeper (stress bench at 7b2afcb, `signoff sim ... stress --corner fast_cold|
+  fast_hot`): with GK resting at VDD, MQO alone carried the supply (3.60 V at rest, 3.73 V as OUT1's
+  step in the clamp case kicked GK over VDD, fast_cold; 232 us over 3.3 V at power-up): MQC, a
+  cascode with its gate on VBPC, added, not yet rerun. At fast_hot in the clamp case M2's Vgd reached
+  3.09 V (short device, limit 3.0): the keeper, its gate now starting from VDD, engages later than
+  the first cut (2.78 V there). The power-up decks of that run took ~10 minutes each (60 s before).
