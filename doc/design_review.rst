@@ -221,21 +221,34 @@ R16-R24): the test or run that shows it, and its state now. Runs named below:
        figure (R17).
    * - R25
      - The gain depends on the last pulse (the keeper MKP conducts at rest)
-     - none yet: bench next_shot and its row are not built
-     - Open (the next issue on the circuit). The model bench now carries MKP's current as a
-       controlled term (~11 uA at rest at fast_cold, R20).
+     - row next_shot (bench next_shot: 40 uA probes 1, 2 and 5 us after an 80 uA x 5 ns pulse, each
+       against the same probe at rest; the 2 and 5 us probes judged at every corner; MKP's rest
+       current printed); planted fault keeper_onset_vdd (tests/faults/keeper_onset_vdd.patch) must
+       fail it; notes F25
+     - Before (85cfc67): next_shot 3.13 % at fast_cold, MKP 11.1 uA at rest. The keeper's sense is
+       keyed on VBPC (MKP 200 -> 40 um) and C_INT 30 -> 45 pF with the fast path and the ceiling
+       scaled: next_shot 0.51 % at fast_cold (``signoff sim ... next_shot``, 7b2afcb; 0.07-0.35 % at
+       the other corners with the keeper's first cut), the fault 36 % there. Open: the keeper's
+       gate now rests at VDD, and at fast_hot M2 reaches 3.09 V in the clamp case (F25; signoff/pending);
+       no whole run yet.
    * - R26
      - With IREF absent the supply lands on single devices
-     - none yet: the stress bench has no IREF = 0 case; row device_voltage_powerup not built
-     - Open.
+     - stress bench case iref0 (the operating point with IREF = 0 and 200 us after IREF falls),
+       counted in device_voltage and device_voltage_short; row device_voltage_powerup; notes F26
+     - RSB (~1 uA standby) keeps the bias block's own devices inside; the servo still parks at 0:
+       3.60 V at the fast corners, ~110 us at power-up. Four attempts (F26, out_of_reach; the fourth,
+       a designed off state, in notes/attempts/). Open (signoff/pending).
    * - R27
      - The bandwidth row will not survive the macro's wiring on OUT1
-     - none yet: no run with 50 fF added on OUT1
-     - Open; this release's servo route cost 1.2 MHz more at slow_hot (151.9 MHz, E3; notes F24).
+     - ``signoff sim signoff/jortia.toml ac --corner slow_hot`` with 50 fF added on OUT1 in the top
+       cell (a copy of the tree; notes F25); row bandwidth
+     - MKP 200 -> 40 um (R25), M7C (R28) and C_X 48.5 -> 47.1 um: 156.8 MHz at slow_hot with the 50 fF
+       added, 161.7 MHz without (151.7 with the 50 fF before C_X). No whole run yet.
    * - R28
      - The follower's current source is not cascoded
-     - none yet
-     - Open.
+     - circuits/tia_follower.sp (M7C on VBFC, a VDD-referenced line of tia_bias); tests/
+       test_circuits.py checks that M7's current reaches OUT through M7C on its own line; row psrr
+     - psrr at slow_cold 32.69 -> 34.30 dB (``signoff sim ... psrr``, notes F25). No whole run yet.
    * - R29
      - The gain-mode plan could not be built
      - the plan was revised (architecture, gain modes); no gain mode is built
