@@ -12,10 +12,10 @@
 * MKP: 40 um carries ~1 mA once GK is pulled well under VBPC; 200 um on a fixed gate cost OUT1 ~4.6 MHz
 * of bandwidth (review R27). L 0.5 um, rated. Well on VDD; its source diffusion on VS2 counts in C1 (k).
 XMKP OUT1 GK   VS2  VDD  sg13_hv_pmos w=40u l=0.5u ng=4
-* RKG: 200 kOhm returns GK to VDD (MKP off); with MKP's gate it sets the keeper's response (tens of ns).
+* RKG: 200 kOhm returns GK to VDD (MKP off); its RC with MKP's gate sets the keeper's response.
 XRKG GK   VDD  VSS  rppd w=0.5u l=385u b=0
 * MKQ: the sense, 2/5 of MKP, same L and well: its current follows VS2 - VBPC. 8 um put VS2 at 3.20 V
-* for 1 mA at fast_cold, 16 um at 3.18 V (MA's gate on VS2's low-pass: 3.23 V kept).
+* for 1 mA at fast_cold, 16 um at 3.18 V (DC sweep; MA's gate follows VS2's low-pass, held to 3.23 V).
 XMKQ Q    VBPC VS2  VDD  sg13_hv_pmos w=16u l=0.5u ng=2
 * MQD/MQO: x10 from MKQ into GK: 0.5 uA of MKQ pulls GK 1 V; L 1 um for matching at nA.
 XMQD Q    Q    VSS  VSS  sg13_hv_nmos w=1u l=1u ng=1

@@ -36,7 +36,7 @@ XRP   VC   NI   VSS  rppd w=0.5u l=197u b=0
 XRF   NI   NF   VSS  rppd w=1u l=20.5u b=0
 * C_INT: 45 pF, the integral; the PI zero 1/(RP*C_INT) near 35 kHz. 30 pF stored more of a pulse's dip
 * of VS2, so VS2 came back ~60 mV over rest 2 us after an 80 uA pulse, near M5C's edge, and a probe
-* then read +1.0 % at fast_cold (R25, notes F25); 45 pF reads 0.42 % (next_shot).
+* then read +1.0 % at fast_cold (R25, notes F25); 45 pF reads 0.42-0.51 % (next_shot, two keepers).
 XCINT NF   VSS  cap_cmim w=172.7u l=172.7u
 * MBF: follower onto VB1, 20 uA sink (MBFI, 1:2.5 of the diode); it takes the DC input current
 * (+-5 uA) from Rbias1 (F2). L = 4 um: its drain is on VDD.
