@@ -429,8 +429,10 @@ def code_control(code: int) -> str:
 
 # Power-up, as benches/power.sp: (name, VDD's rise time from 0, the transient with its end left
 # open). IREF's 1 us edge ends 20 us after VDD is final; each run ends SETTLE_US after that. Time
-# steps of at most 100 ns and 500 ns (the slow ramp moves 1.8 mV in 500 ns).
-RAMPS = [("ramp_1us", 1e-6, "tran 10n {end} 0 100n"),
+# steps of at most 50 ns and 500 ns (the slow ramp moves 1.8 mV in 500 ns). At 100 ns the fast ramp
+# stopped with 'Timestep too small' at fast_cold, code 15, 12 us after IREF, as X fell back and M2
+# took M5's current from the keeper (notes F27); 50 ns and 20 ns passed that edge.
+RAMPS = [("ramp_1us", 1e-6, "tran 10n {end} 0 50n"),
          ("ramp_1ms", 1e-3, "tran 10n {end} 0 500n")]
 
 

@@ -12,8 +12,14 @@
 * MKP: 40 um carries ~1 mA once GK is pulled well under VBPC; 200 um on a fixed gate cost OUT1 ~4.6 MHz
 * of bandwidth (review R27). L 0.5 um, rated. Well on VDD; its source diffusion on VS2 counts in C1 (k).
 XMKP OUT1 GK   VS2  VDD  sg13_hv_pmos w=40u l=0.5u ng=4
-* RKG: 200 kOhm returns GK to VDD (MKP off); its RC with MKP's gate sets the keeper's response.
+* RKG: 200 kOhm returns GK to VDD (MKP off). With CGK it is the loop's dominant pole.
 XRKG GK   VDD  VSS  rppd w=0.5u l=385u b=0
+* CGK: 1 pF makes RKG's pole (200 ns) dominant in the loop VS2 -> MKQ -> x10 -> GK -> MKP -> VS2, whose
+* gain once engaged is about GK's swing over MKQ's n*kT/q (an estimate, ~50-90). With MKP's gate only
+* on GK it rang at ~19 MHz once engaged (clamp case at fast_hot: OUT1 0.23-1.4 V, M2's Vgd 3.09 V, and
+* the power-up decks slowed 10x; notes F27). In the same case 0.5 pF held, 20 kOhm with 1 pF barely.
+* Top plate on GK, bottom on VDD.
+XCGK GK   VDD  cap_cmim w=25.8u l=25.8u
 * MKQ: the sense, 2/5 of MKP, same L and well: its current follows VS2 - VBPC. 8 um put VS2 at 3.20 V
 * for 1 mA at fast_cold, 16 um at 3.18 V (DC sweep; MA's gate follows VS2's low-pass, held to 3.23 V).
 XMKQ Q    VBPC VS2  VDD  sg13_hv_pmos w=16u l=0.5u ng=2

@@ -504,3 +504,27 @@ or plain ngspice runs of the blocks at the time; the current figures are in READ
   cascode with its gate on VBPC, added, not yet rerun. At fast_hot in the clamp case M2's Vgd reached
   3.09 V (short device, limit 3.0): the keeper, its gate now starting from VDD, engages later than
   the first cut (2.78 V there). The power-up decks of that run took ~10 minutes each (60 s before).
+
+## F27 The keeper rang once engaged (review R25, R17)
+- Symptom (stress bench at 7b2afcb and at 982c1ca, `signoff sim ... stress --corner fast_cold|
+  fast_hot`): M2's Vgd 3.09 V at fast_hot in the clamp case (short device, limit 3.0 V), and the two
+  power-up decks took 10-20 minutes each (60 s before the keeper); MQC (982c1ca) did not change the
+  time (the fast_cold decks still ran after 20 minutes and were stopped).
+- Cause: the keeper's loop (VS2 -> MKQ -> x10 mirror -> GK -> MKP -> VS2) oscillated at ~19 MHz
+  whenever it engaged: in the clamp case at fast_hot, from 2.95 us on, VS2 swung 2.65-3.15 V, GK
+  0.6-1.6 V and OUT1 0.23-1.43 V (M2's Vgd peaks are OUT1's dips), for as long as X stayed railed
+  (the raw file of that run). GK had only MKP's gate on RKG's 200 kOhm, a pole close to VS2's own;
+  the loop's gain once engaged is about GK's swing over MKQ's n*kT/q (an estimate), too much for two
+  such poles. A keeper removed in a copy ran the same 60 us of power-up in 17 s.
+- Attempts (plain ngspice, clamp case to 4.5 us at fast_hot, code 15, build/ex: not a bench):
+  1. RKG 20 kOhm with MKQ 4x wider, no capacitor: still stepping finely after 3 minutes, stopped.
+  2. RKG 20 kOhm with 1 pF on GK: held (2.64 V), but MKQ twice as wide, the mirror x20, or 0.5 pF
+     rang again: a margin of less than 2.
+  3. Kept: CGK, 1 pF (MIM) from GK to VDD with RKG's 200 kOhm: a 200 ns dominant pole. Held at
+     fast_hot (M2's Vgd 2.70 V), fast_cold, slow_hot, slow_cold and tt, in the 800 uA return too (fast_hot, fast_cold); 0.5 pF
+     held as well (2x margin kept). GK comes back with RKG*CGK as X returns (fast_cold:
+     1.6 V at 3.8 us, 3.55 V at 4.5 us). 60 us of power-up at fast_cold ran in 16 s.
+- The stress bench's fast ramp then stopped with 'Timestep too small' at fast_cold, code 15, 12 us
+  after IREF arrived, as X fell back and M2 took M5's current from the keeper: at 100 ns steps
+  (itl4 40 made no difference); at 50 ns and 20 ns the edge passes smoothly. The fast ramp's steps
+  are now at most 50 ns.
