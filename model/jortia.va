@@ -37,7 +37,7 @@ module jortia(IN, OUT, IREF, TRIM0, TRIM1, TRIM2, TRIM3, VDD, VSS);
     parameter real v_in0 = 0.792852;      // V, DC of IN
     parameter real v_out0 = 1.53876;      // V, DC of OUT
     parameter real r_iref = 32449.9;      // Ohm, IREF pin: V(IREF)/50 uA
-    parameter real i_vdd = 0.00377214;    // A, VDD pin current besides IREF's
+    parameter real i_vdd = 0.00377213;    // A, VDD pin current besides IREF's
     // Input stage (tia_input, with the clamp on IN).
     parameter real gm1 = 0.00974737;      // S, M1 at low frequency
     parameter real f_gm1 = 2.81517e+09;   // Hz, pole of gm1 (M1C's source node)
@@ -50,22 +50,22 @@ module jortia(IN, OUT, IREF, TRIM0, TRIM1, TRIM2, TRIM3, VDD, VSS);
     parameter real rbias1 = 19595.7;      // Ohm, Rbias1 (IN to VB1)
     // Second stage (tia_gain2).
     parameter real gm2 = 0.0107309;       // S, M2
-    parameter real gds2 = 6.90012e-05;    // S, M2 drain to source
+    parameter real gds2 = 6.90014e-05;    // S, M2 drain to source
     parameter real cgs2 = 7.2144e-13;     // F, X to VS2
     parameter real cgd2 = 6.57534e-14;    // F, X to OUT1
     parameter real c_t2 = -2.20041e-13;   // F, M2's transcapacitance: a term of its VCCS, no element
                                           // (C_dg != C_gd), so its sign is the transistors' own
-    parameter real c_so2 = 1.5724e-13;    // F, VS2 to OUT1
-    parameter real g_kp = 1.57667e-07;    // S, the keeper MKP (tia_keep), VS2 into OUT1
+    parameter real c_so2 = 1.56633e-13;   // F, VS2 to OUT1
+    parameter real g_kp = 1.57859e-07;    // S, the keeper MKP (tia_keep), VS2 into OUT1
     parameter real gm5 = 0.0059112;       // S, M5 (for its noise)
-    parameter real go5 = 9.63111e-07;     // S, M5 + M5C output conductance at VS2
-    parameter real c_vs2 = 4.51943e-13;   // F, VS2 to AC ground outside C1 (junctions,
+    parameter real go5 = 9.63245e-07;     // S, M5 + M5C output conductance at VS2
+    parameter real c_vs2 = 4.5284e-13;    // F, VS2 to AC ground outside C1 (junctions,
                                           // C2's bottom plate); its negative conductance near
                                           // 100 MHz is left out (R20)
-    parameter real c_vsl = 1.80013e-11;   // F, M5C's RC-filtered gate line seen at VS2 below 0.1 MHz ...
-    parameter real r_vsl = 136154;        // Ohm, ... through r_vsl
-    parameter real r2 = 995.622;          // Ohm, R2
-    parameter real c_o1 = 1.94811e-13;    // F, OUT1 to AC ground (M2's drain, R2, M6's gate-drain)
+    parameter real c_vsl = 1.79372e-11;   // F, M5C's RC-filtered gate line seen at VS2 below 0.1 MHz ...
+    parameter real r_vsl = 136261;        // Ohm, ... through r_vsl
+    parameter real r2 = 995.623;          // Ohm, R2
+    parameter real c_o1 = 1.9602e-13;     // F, OUT1 to AC ground (M2's drain, R2, M6's gate-drain)
     // Feedback network (tia_cfb): C1 = Cu*(24 + k1 + (1 - alpha)*code), Cu = C2/8, behind R_z.
     parameter real c2 = 1.02017e-12;      // F, C2 (8 Cu)
     parameter real k1 = 0.263439;         // units, the array's own C1 beyond 24 Cu at code 0
@@ -81,32 +81,32 @@ module jortia(IN, OUT, IREF, TRIM0, TRIM1, TRIM2, TRIM3, VDD, VSS);
     // behind g_vb1 and C_VB1, H(s) = (kp + ki/(s + w0))*(1 + s/(2 pi f_piz))/(1 + s/(2 pi f_pi)).
     parameter real r_sense = 222309;      // Ohm, sense resistor from VS2
     parameter real c_sense = 4.6074e-13;  // F, sense capacitor (to VDD, an AC ground)
-    parameter real g_vb1 = 0.000154891;   // S, the follower MBF at VB1
-    parameter real c_vb1 = 8.61021e-12;   // F, C_VB1
-    parameter real kp = 0.0334897;        // V/V, proportional term
-    parameter real ki = 7094.65;          // V/V/s, integral term
-    parameter real w0 = 33.0946;          // rad/s, the integrator's leak (finite DC gain)
-    parameter real f_pi = 890602;         // Hz, the PI's own pole (the follower's gate node) ...
-    parameter real f_piz = 2.83275e+06;   // Hz, ... and zero
+    parameter real g_vb1 = 0.000154835;   // S, the follower MBF at VB1
+    parameter real c_vb1 = 8.61073e-12;   // F, C_VB1
+    parameter real kp = 0.0334889;        // V/V, proportional term
+    parameter real ki = 7094.5;           // V/V/s, integral term
+    parameter real w0 = 33.0936;          // rad/s, the integrator's leak (finite DC gain)
+    parameter real f_pi = 890595;         // Hz, the PI's own pole (the follower's gate node) ...
+    parameter real f_piz = 2.83274e+06;   // Hz, ... and zero
     // Noise: factors against 4kT (from the blocks' .noise at 50 MHz) and flicker coefficients.
     parameter real nf_rb1 = 1;            // Rbias1's noise against 4kT/Rbias1
     parameter real gamma1 = 0.943693;     // M1 and its load at X, gate-referred: 4kT*gamma1/gm1
     parameter real kf1 = 3.94393e-12;     // V^2, M1 flicker: kf1/f at the gate
-    parameter real gamma5 = 0.858917;     // M5, M5C and their gate lines at VS2: 4kT*gamma5*gm5
+    parameter real gamma5 = 0.858919;     // M5, M5C and their gate lines at VS2: 4kT*gamma5*gm5
     parameter real kf5 = 3.49554e-18;     // A^2, M5 flicker at VS2: kf5/f
     parameter real gamma2 = 0.949941;     // M2: 4kT*gamma2*gm2
     parameter real nf_r2 = 2.92998;       // OUT1's current noise (R2, its sink MK) against 4kT/R2
     parameter real nf_rz = 1.48445;       // R_z and the on switches against 4kT/R_z
     parameter real gamma6 = 2.35535;      // follower at OUT: 4kT*gamma6*gm6
     parameter real kf6 = 1.23979e-16;     // A^2, follower flicker at OUT: kf6/f
-    parameter real in_vb1 = 5.86882e-24;  // A^2/Hz, the servo's noise at VB1 (white, its 50 MHz level)
+    parameter real in_vb1 = 5.86765e-24;  // A^2/Hz, the servo's noise at VB1 (white, its 50 MHz level)
     // The RC-filtered bias lines, as current noise (nb_w + nb_kf/f)/(1 + (f/nb_f)^2) at X, VS2, OUT.
     parameter real nb_w_x = 9.63243e-21;  // A^2/Hz, white, at X
     parameter real nb_kf_x = 1.29531e-14; // A^2, flicker, at X
     parameter real nb_f_x = 136841;       // Hz, the lines' filter corner, at X
-    parameter real nb_w_vs2 = 1.30207e-19; // A^2/Hz, at VS2
+    parameter real nb_w_vs2 = 1.30211e-19; // A^2/Hz, at VS2
     parameter real nb_kf_vs2 = 1.71116e-14; // A^2, at VS2
-    parameter real nb_f_vs2 = 59847.9;    // Hz, at VS2
+    parameter real nb_f_vs2 = 59847.3;    // Hz, at VS2
     parameter real nb_w_out = 1.45281e-19; // A^2/Hz, at OUT
     parameter real nb_kf_out = 1.86833e-14; // A^2, at OUT
     parameter real nb_f_out = 27945.9;    // Hz, at OUT
