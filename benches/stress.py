@@ -22,11 +22,13 @@ included, under the top's hierarchy and the fixture), and its terminals' nets ar
 flattened names. For each device the largest |Vgs|, |Vgd|, |Vgb| and |Vds| over time is taken.
 Prints v_max_v (largest over every device, pair, case and code) and v_max_short_v (the same over
 devices shorter than the specification's L: NMOS l < 0.6 um, PMOS l < 0.5 um); the log names the
-device (instance, type, w, l, nets), pair, case and code of each, and the worst offenders.
+device (instance, type, w, l, nets), pair, case and code of each, and the worst offenders. Also
+prints v_max_iref_v, the same as v_max_v over the four cases with IREF present (not judged: the
+datasheet's figure for operation, while the IREF-absent case is open).
 
-Not judged: power-up, the power bench's two ramps (VDD from 0 in 1 us and in 1 ms, IREF final
-20 us after VDD; the TRIM pins of code 15 follow VDD), each run until 150 us after IREF is final.
-Prints powerup_over_us, the longest total time any device pair spends above 3.3 V in either ramp
+Power-up (row device_voltage_powerup, review R26): the power bench's two ramps (VDD from 0 in 1 us
+and in 1 ms, IREF final 20 us after VDD; the TRIM pins of code 15 follow VDD), each run until 150 us
+after IREF is final. Prints powerup_over_us, the longest total time any device pair spends above 3.3 V in either ramp
 at either code; the log names the device and says whether it is still above at the end, and the
 largest voltage in the ramps (all devices, and those shorter than the specification's L).
 
@@ -536,7 +538,7 @@ def main() -> int:
     print(f"devices shorter than the specification's L over {V_SHORT} V: {n_short}; the largest 5:")
     for p, n in offenders(found_short, 5):
         print(offender_line(p, n))
-    print(f"power-up (not judged): the devices longest above {V_RATED} V (a device's longest pair, "
+    print(f"power-up: the devices longest above {V_RATED} V (a device's longest pair, "
           "ramp and code; total time over the run):")
     longest: dict[tuple, tuple] = {}
     for o in over:
@@ -558,7 +560,10 @@ def main() -> int:
           + (ramp_short.text() if ramp_short else "none (no such device)"))
     powerup = ranked[0][0] if ranked else 0.0
 
+    present = worst([p for p in found if p.case != IDLE[0]])
+    print(f"largest with IREF present: {present.text()}")
     print(f"v_max_v = {top.value:.5g}")
+    print(f"v_max_iref_v = {present.value:.5g}")
     print(f"v_max_short_v = {top_short.value if top_short else 0.0:.5g}")
     print(f"powerup_over_us = {powerup * 1e6:.5g}")
     return 0

@@ -64,17 +64,28 @@ their own (no ESD device in circuits/).
 | IN, current into the pin | 1 mA for 1 us (1 ns edges) is applied: IN stays at least {{row input_clamp worst}} V below VDD (row input_clamp) and at least {{row input_clamp_low worst}} V above VSS (row input_clamp_low), and returns to within 10 mV of rest {{figmax clamp.in_settle_us}} us after the current stops at worst (clamp bench, `in_settle_us`). No larger current or longer time is run. | clamp bench |
 | IN, one strong return | 800 uA for 5 ns (4 pC) is applied: IN peaks at {{figmax overload.in_max_v}} V at worst (overload bench, `in_max_v`, tt and slow_cold) | overload bench |
 
-The supply's upper end, 3.6 V (specification), is above the kit's 3.3 V. No device carries the
-whole supply: the stress bench (benches/stress.py) runs, at every corner and at trim codes 0 and 15,
-the rest state, an 80 uA pulse, 1 mA for 1 us into IN and one 800 uA x 5 ns return, each with its
-recovery, and takes the largest |Vgs|, |Vgd|, |Vgb| or |Vds| of every MOS. The largest is
-{{row device_voltage worst}} V at {{row device_voltage where}} (row device_voltage, limit 3.3 V; the
-kit's 3.3 V is stated at 27 C, and the bench applies it at every corner); over the devices shorter
-than the rated L it is {{row device_voltage_short worst}} V (row device_voltage_short, limit 3.0 V).
-Power-up is reported, not rated: in the power bench's two VDD ramps (0 to VDD in 1 us and in 1 ms,
-IREF 20 us late; the set TRIM pins follow VDD), a device spends at most
-{{figmax stress.powerup_over_us}} us above 3.3 V (stress bench, `powerup_over_us`; at fast_cold,
-3.6 V, in the 1 ms ramp: the servo's MBF and PAO, each back under 3.3 V at rest).
+The supply's upper end, 3.6 V (specification), is above the kit's 3.3 V. The stress bench
+(benches/stress.py) runs, at every corner and at trim codes 0 and 15, the rest state, an 80 uA
+pulse, 1 mA for 1 us into IN and one 800 uA x 5 ns return, each with its recovery, and the
+IREF-absent state (below), and takes the largest |Vgs|, |Vgd|, |Vgb| or |Vds| of every MOS. With
+IREF present no device carries the whole supply: the largest is
+{{figmax stress.v_max_iref_v}} V over the corners (stress bench, `v_max_iref_v`; the kit's 3.3 V is
+stated at 27 C, and the bench applies it at every corner); over the devices shorter than the rated L
+it is {{row device_voltage_short worst}} V (row device_voltage_short, limit 3.0 V, every case). Over
+all the cases the largest is {{row device_voltage worst}} V at {{row device_voltage where}} (row
+device_voltage, limit 3.3 V, {{row device_voltage status}}): the IREF-absent state.
+
+**IREF absent, and IREF's sequencing.** The macro has no enable. With IREF absent every bias line
+collapses and the servo parks its integrator at 0; single devices of the servo (MBF, PAO, PHO2, MSU)
+then carry the whole supply, so the state is within the kit's rating only while VDD is at most
+3.3 V (stress bench, case iref0: 200 us after IREF falls in 1 us, and the operating point with
+IREF = 0). Keep IREF present whenever VDD is above 3.3 V: a channel idled above 3.3 V needs its supply
+removed with IREF (no power-down ramp is run). At power-up IREF follows VDD: in the power bench's two VDD ramps (0 to VDD in
+1 us and in 1 ms, IREF 20 us late; the set TRIM pins follow VDD) a device spends up to
+{{figmax stress.powerup_over_us}} us above 3.3 V (row device_voltage_powerup, limit 1 us,
+{{row device_voltage_powerup status}}; the same servo devices, while IREF is still absent, each back
+under 3.3 V once IREF is present). These two rows are open (four recorded attempts, notes/failures.md
+F26).
 A set TRIM pin at VDD drives no MOS gate: the switches' gates come from a resistor and a diode
 clamp (tia_trim), 2.5 to 2.8 V.
 
@@ -147,8 +158,15 @@ servo loop keeps {{figmin loop.pm_servo_ceil_deg}} deg of phase margin at worst 
 it the part is blind (the probe reads up to -85 % 1 us after a 5 uA step on); the recovery curves
 below show it against the delay. Ambient flicker is amplified where |Z_T| rises below the CF band:
 |Z_T|'s peak below 2 MHz is {{figmax ac.lf_peak_db}} dB over its 10 MHz value at worst (ac bench
-`lf_peak_db`, code 8, over the bench's corners; not judged; the large-signal route left it lower at
-four corners and 0.02 dB higher at fast_hot, notes/failures.md F24).
+`lf_peak_db`, code 8, over the bench's corners; not judged; notes/failures.md F24, F25).
+
+**Pulse repetition.** A LIDAR fires every few us, so a shot's returns arrive on the tail of the
+last one. After a full-scale 80 uA, 5 ns pulse, 40 uA probes 2 us and 5 us later are within
+{{row next_shot worst}} % of the same probes at rest (row next_shot, limit 1 %, every corner, worst at
+{{row next_shot where}}); 1 us after it the probe reads {{figrange next_shot.ns_1us_pct}} % over the
+corners (next_shot bench `ns_1us_pct`, not judged). The keeper that holds M2 in an overload's
+recovery carries at most {{figmax next_shot.mkp_rest_ua}} uA at rest (`mkp_rest_ua`): its onset is keyed on
+the servo's reference line, not on VDD (notes/failures.md F25).
 
 **Echo spacing.** Two 40 uA, 5 ns echoes 100 ns apart: the second peak is within
 {{row echo_pair_40ua worst}} % of the first (row echo_pair_40ua, slow_cold, limit 2 %). Two full-scale
