@@ -29,9 +29,11 @@ echo "power_mw = $&pwr"
 echo "idd_ma = $&idd"
 echo "out_dc_v = $&outf"
 * 2: VDD in 1 ms; IREF final at 1020 us; 1000 us after that
+*    (steps of at most 500 ns, as the stress bench's 1 ms ramp: the ramp moves 1.8 mV in 500 ns;
+*    the default, tstep, was 100 ns)
 alter @vdd[pwl] = [ 0 0 1m $&vfin ]
 alter @iref[pwl] = [ 0 0 1019u 0 1020u 50u ]
-tran 100n 2020u
+tran 100n 2020u 0 500n
 meas tran vsf2 find v(xdut.vs2) at=2020u
 let dev2 = abs(v(xdut.vs2) - vsf2)
 meas tran tset2 when dev2=0.01 fall=last
