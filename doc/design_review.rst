@@ -19,6 +19,9 @@ R16-R24): the test or run that shows it, and its state now. Runs named below:
 - **P**: ``make test``'s pytest (tests/).
 - **A**: the attempts at the two open rows, each on a copy of the tree with its edit (records in
   notes/attempts/, listed as out_of_reach in signoff/jortia.toml).
+- **E4**: ``signoff run signoff/jortia.toml`` at commit b68267d (the circuit of this table's R25-R28
+  rows: the keeper with its sense on VBPC and CGK, C_INT 45 pF, M7C, C_X 47.1 um; the stress bench's
+  iref0 case; the rows next_shot and device_voltage_powerup, the fault keeper_onset_vdd).
 - **E3**: the CI run of ``.ci/run`` (``make test``: ``signoff run signoff/jortia.toml`` and the drawn
   blocks) at the commit README.md's results table names, with the servo's large-signal route
   (notes F24), the model's passive fit and cards, and the rows ambient_step_5ua, overload_window and
@@ -224,31 +227,36 @@ R16-R24): the test or run that shows it, and its state now. Runs named below:
      - row next_shot (bench next_shot: 40 uA probes 1, 2 and 5 us after an 80 uA x 5 ns pulse, each
        against the same probe at rest; the 2 and 5 us probes judged at every corner; MKP's rest
        current printed); planted fault keeper_onset_vdd (tests/faults/keeper_onset_vdd.patch) must
-       fail it; notes F25
+       fail it; the stress bench's clamp and return cases for the keeper's job; notes F25, F27
      - Before (85cfc67): next_shot 3.13 % at fast_cold, MKP 11.1 uA at rest. The keeper's sense is
-       keyed on VBPC (MKP 200 -> 40 um) and C_INT 30 -> 45 pF with the fast path and the ceiling
-       scaled: next_shot 0.51 % at fast_cold (``signoff sim ... next_shot``, 7b2afcb; 0.07-0.35 % at
-       the other corners with the keeper's first cut), the fault 36 % there. Open: the keeper's
-       gate now rests at VDD, and at fast_hot M2 reaches 3.09 V in the clamp case (F25; signoff/pending);
-       no whole run yet.
+       keyed on VBPC (MKP 200 -> 40 um, its gate returned to VDD through RKG, MQC over MQO, CGK for a
+       dominant pole: the loop rang at ~19 MHz without it, F27), and C_INT 30 -> 45 pF with the fast
+       path and the ceiling scaled. E4: next_shot 0.511 % at fast_cold (0.168 % at best), the fault
+       caught; in the stress bench M2 keeps 2.70 V at fast_hot in the clamp case (device_voltage_short
+       2.775 V worst, slow_cold). Met.
    * - R26
      - With IREF absent the supply lands on single devices
      - stress bench case iref0 (the operating point with IREF = 0 and 200 us after IREF falls),
-       counted in device_voltage and device_voltage_short; row device_voltage_powerup; notes F26
-     - RSB (~1 uA standby) keeps the bias block's own devices inside; the servo still parks at 0:
-       3.60 V at the fast corners, ~110 us at power-up. Four attempts (F26, out_of_reach; the fourth,
-       a designed off state, in notes/attempts/). Open (signoff/pending).
+       counted in device_voltage and device_voltage_short; row device_voltage_powerup; notes F26;
+       attempt records notes/attempts/device_voltage-1..4.md, device_voltage_powerup-1..4.md
+     - RSB (~1 uA standby) keeps the bias block's own devices inside; the servo still parks at 0. E4:
+       device_voltage 3.60 V at fast_cold (iref0; with IREF present 3.17 V, MA, fast_cold, from the
+       bench's ``v_max_iref_v``), device_voltage_powerup 111.3 us at fast_cold. Four attempts
+       (out_of_reach). Open (signoff/pending); the datasheet states IREF's sequencing and that the
+       IREF-absent state is within the rating only at VDD up to 3.3 V.
    * - R27
      - The bandwidth row will not survive the macro's wiring on OUT1
      - ``signoff sim signoff/jortia.toml ac --corner slow_hot`` with 50 fF added on OUT1 in the top
        cell (a copy of the tree; notes F25); row bandwidth
      - MKP 200 -> 40 um (R25), M7C (R28) and C_X 48.5 -> 47.1 um: 156.8 MHz at slow_hot with the 50 fF
-       added, 161.7 MHz without (151.7 with the 50 fF before C_X). No whole run yet.
+       added (151.7 before C_X); with CGK (b68267d's circuits, the same run on a copy) 156.66 MHz.
+       E4 (no load added): bandwidth 161.53 MHz at slow_hot, phase_margin 70.46 deg at fast_hot. Met.
    * - R28
      - The follower's current source is not cascoded
      - circuits/tia_follower.sp (M7C on VBFC, a VDD-referenced line of tia_bias); tests/
        test_circuits.py checks that M7's current reaches OUT through M7C on its own line; row psrr
-     - psrr at slow_cold 32.69 -> 34.30 dB (``signoff sim ... psrr``, notes F25). No whole run yet.
+     - psrr at slow_cold 32.69 -> 34.30 dB (``signoff sim ... psrr``, notes F25); E4: 34.51 dB at
+       slow_cold, its worst corner (limit 30). Met.
    * - R29
      - The gain-mode plan could not be built
      - the plan was revised (architecture, gain modes); no gain mode is built

@@ -504,6 +504,9 @@ or plain ngspice runs of the blocks at the time; the current figures are in READ
   cascode with its gate on VBPC, added, not yet rerun. At fast_hot in the clamp case M2's Vgd reached
   3.09 V (short device, limit 3.0): the keeper, its gate now starting from VDD, engages later than
   the first cut (2.78 V there). The power-up decks of that run took ~10 minutes each (60 s before).
+  MQC takes MQO's rest voltage; M2's Vgd and the slow decks were the keeper's loop ringing (F27).
+  With MQC and CGK (stress bench on 5d918f1's circuits, every corner) the largest with IREF present
+  is 3.17 V (MA, fast_cold), M2's Vgd 2.70 V at fast_hot, and the power-up decks take ~100-150 s.
 
 ## F27 The keeper rang once engaged (review R25, R17)
 - Symptom (stress bench at 7b2afcb and at 982c1ca, `signoff sim ... stress --corner fast_cold|
@@ -528,3 +531,24 @@ or plain ngspice runs of the blocks at the time; the current figures are in READ
   after IREF arrived, as X fell back and M2 took M5's current from the keeper: at 100 ns steps
   (itl4 40 made no difference); at 50 ns and 20 ns the edge passes smoothly. The fast ramp's steps
   are now at most 50 ns.
+- R27 again with CGK (`signoff sim ... ac --corner slow_hot`, 50 fF added on OUT1 in a copy of the
+  tree at b68267d's circuits): 156.66 MHz (156.8 before CGK; the limit the review asks, 153).
+
+## F28 CI's time (issue 16 asks under 30 minutes on 8 cores)
+- Symptom: `.ci/run` at 84ede45 did not finish within the CI's 7200 s: the stress bench's power-up
+  decks ran 10-20 minutes each (the keeper ringing, F27).
+- After CGK, the whole run (`signoff run signoff/jortia.toml` at b68267d, 8 cores) took 47.7 minutes:
+  spec 2247 s, faults 612 s, 19,800 s of CPU. Each run's wall time in that run (a folder's birth to
+  its last file, 8 runs at once): trim 91 runs ~58 s each (5,260 s), pulse 21 runs ~200 s (4,230 s),
+  power 5 runs ~500 s (2,500 s), ambient 4 runs ~330 s, stress 5 runs ~220 s (four ngspice processes
+  each), model 5 runs ~170 s, next_shot 5 runs ~130 s, clamp, loop, overload ~95 s, ac ~60 s; the
+  faults' stage reruns stress, next_shot and ac at five corners each. The three drawn blocks' runs
+  take ~50 s together. Alone, one pulse run at slow_cold took 86 s (243 s inside the whole run).
+- Changes that leave the figures as they were: the pulse bench's pulse at 5 ns instead of 50 ns
+  (the 80 uA peak the same to 7 digits, ~19 % of the bench's time); the power bench's 1 ms ramp at
+  steps of at most 500 ns instead of ngspice's default (tstep, 100 ns): startup 24.057 us and power
+  12.613 mW at tt as before, 134 s alone.
+- Not met: the rest is the specification's own count of runs (27 + 64 trim points, 16 pulse
+  samples, five corners a row, each fault's row at its corners). What is left: operating points
+  reused across a run's analyses (every trim point solves four from scratch, ~10 s each, and every
+  pulse transient one), which needs nodesets handed between ngspice sessions; not tried here.
