@@ -19,9 +19,11 @@ R16-R24): the test or run that shows it, and its state now. Runs named below:
 - **P**: ``make test``'s pytest (tests/).
 - **A**: the attempts at the two open rows, each on a copy of the tree with its edit (records in
   notes/attempts/, listed as out_of_reach in signoff/jortia.toml).
-- **E4**: ``signoff run signoff/jortia.toml`` at commit b68267d (the circuit of this table's R25-R28
+- **E4**: ``signoff run signoff/jortia.toml`` at commit cd09705 (the circuit of this table's R25-R28
   rows: the keeper with its sense on VBPC and CGK, C_INT 45 pF, M7C, C_X 47.1 um; the stress bench's
-  iref0 case; the rows next_shot and device_voltage_powerup, the fault keeper_onset_vdd).
+  iref0 case; the rows next_shot and device_voltage_powerup, the fault keeper_onset_vdd). Its figures
+  equal those of the same circuits' run at b68267d (the pulse and power benches sped up since,
+  notes F28); the README's results table is this run's.
 - **E3**: the CI run of ``.ci/run`` (``make test``: ``signoff run signoff/jortia.toml`` and the drawn
   blocks) at the commit README.md's results table names, with the servo's large-signal route
   (notes F24), the model's passive fit and cards, and the rows ambient_step_5ua, overload_window and

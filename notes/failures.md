@@ -548,6 +548,9 @@ or plain ngspice runs of the blocks at the time; the current figures are in READ
   (the 80 uA peak the same to 7 digits, ~19 % of the bench's time); the power bench's 1 ms ramp at
   steps of at most 500 ns instead of ngspice's default (tstep, 100 ns): startup 24.057 us and power
   12.613 mW at tt as before, 134 s alone.
+- The whole run at cd09705 with both: every figure of its values.csv equal to b68267d's; 31.9
+  minutes (spec 1480 s, faults 435 s, 13,750 s of CPU). Its trim runs, unchanged, took 38 s each
+  (58 s at b68267d): the machine's own speed moves the time by as much as the changes did.
 - Not met: the rest is the specification's own count of runs (27 + 64 trim points, 16 pulse
   samples, five corners a row, each fault's row at its corners). What is left: operating points
   reused across a run's analyses (every trim point solves four from scratch, ~10 s each, and every
