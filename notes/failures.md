@@ -533,6 +533,10 @@ or plain ngspice runs of the blocks at the time; the current figures are in READ
   are now at most 50 ns.
 - R27 again with CGK (`signoff sim ... ac --corner slow_hot`, 50 fF added on OUT1 in a copy of the
   tree at b68267d's circuits): 156.66 MHz (156.8 before CGK; the limit the review asks, 153).
+- Missed with it: pulse_response (untrimmed 80 uA peak, code 8) reads 6.153 kOhm at slow_hot in the
+  whole runs at b68267d and cd09705, 1.55 % inside its 6.25 limit where the issue asks 2 % (6.096 at
+  d86b352, before C_X moved): C_X's smaller Miller pole peaks the pulse. Open
+  (signoff/pending margin_pulse_response); not yet attempted.
 
 ## F28 CI's time (issue 16 asks under 30 minutes on 8 cores)
 - Symptom: `.ci/run` at 84ede45 did not finish within the CI's 7200 s: the stress bench's power-up
