@@ -95,7 +95,7 @@ fast_cold, the stress bench's `v_max_iref_v`) and device_voltage_powerup (111.3 
 before IREF arrives), each with four recorded attempts (notes/attempts/, notes F26); the other
 pending rows are the project's own (the n-well junctions, a 'tool:' row with its stand-in; the
 macro's layout not built yet; pulse_response's margin, 1.55 % inside its limit at slow_hot where
-issue 16 asks 2 %). That run took 31.9 minutes on 8 cores (notes F28).
+every locked row keeps 2 %). That run took 31.9 minutes on 8 cores (notes F28).
 The five planted circuit faults are caught: Rbias1 with R2's line fails noise (5.93 pA/rtHz) and
 the model's own noise (5.89 pA/rtHz); M5C left out fails cf_band (5.10 MHz); bit 0's switch gate on
 the raw TRIM0 pin fails device_voltage_short (3.64 V at fast_hot); the keeper's sense on a PMOS diode

@@ -178,7 +178,7 @@ or plain ngspice runs of the blocks at the time; the current figures are in READ
   builds two planted faults at once, and the R8 fault's build failed so: layout/draw.py now gives
   each run a temporary folder of its own before the library loads (three runs at once then passed).
 - The planted layout fault (one C1 unit's plate on VS2) moves the array's own ratio row by one unit
-  in 33 (4.13 -> 4.01, inside its bounds): only LVS catches it, as the issue asks.
+  in 33 (4.13 -> 4.01, inside its bounds): only LVS catches it.
 
 ## F18 The Verilog-A model against the transistors (model bench)
 - First cut 34.7 % off at tt: the bias lines' RC-filtered low-frequency noise had been fitted as M5's
@@ -532,13 +532,13 @@ or plain ngspice runs of the blocks at the time; the current figures are in READ
   (itl4 40 made no difference); at 50 ns and 20 ns the edge passes smoothly. The fast ramp's steps
   are now at most 50 ns.
 - R27 again with CGK (`signoff sim ... ac --corner slow_hot`, 50 fF added on OUT1 in a copy of the
-  tree at b68267d's circuits): 156.66 MHz (156.8 before CGK; the limit the review asks, 153).
+  tree at b68267d's circuits): 156.66 MHz (156.8 before CGK; R27's bar, 153).
 - Missed with it: pulse_response (untrimmed 80 uA peak, code 8) reads 6.153 kOhm at slow_hot in the
-  whole runs at b68267d and cd09705, 1.55 % inside its 6.25 limit where the issue asks 2 % (6.096 at
+  whole runs at b68267d and cd09705, 1.55 % inside its 6.25 limit where every locked row keeps 2 % (6.096 at
   d86b352, before C_X moved): C_X's smaller Miller pole peaks the pulse. Open
   (signoff/pending margin_pulse_response); not yet attempted.
 
-## F28 CI's time (issue 16 asks under 30 minutes on 8 cores)
+## F28 CI's time (the bar: under 30 minutes on 8 cores)
 - Symptom: `.ci/run` at 84ede45 did not finish within the CI's 7200 s: the stress bench's power-up
   decks ran 10-20 minutes each (the keeper ringing, F27).
 - After CGK, the whole run (`signoff run signoff/jortia.toml` at b68267d, 8 cores) took 47.7 minutes:
