@@ -555,7 +555,10 @@ or plain ngspice runs of the blocks at the time; the current figures are in READ
 - The whole run at cd09705 with both: every figure of its values.csv equal to b68267d's; 31.9
   minutes (spec 1480 s, faults 435 s, 13,750 s of CPU). Its trim runs, unchanged, took 38 s each
   (58 s at b68267d): the machine's own speed moves the time by as much as the changes did.
-- Not met: the rest is the specification's own count of runs (27 + 64 trim points, 16 pulse
+- `.ci/run` on a fresh clone (empty HOME, ../shared beside it), green: 29:53 at b3bb9ff (spec 1410
+  s, faults 288 s) and 26:37 at 8c8f495 (spec 1202 s, faults 314 s), under the 30-minute bar with
+  little to spare: the machine's speed alone moves it by minutes.
+- Left: the rest is the specification's own count of runs (27 + 64 trim points, 16 pulse
   samples, five corners a row, each fault's row at its corners). What is left: operating points
   reused across a run's analyses (every trim point solves four from scratch, ~10 s each, and every
   pulse transient one), which needs nodesets handed between ngspice sessions; not tried here.
