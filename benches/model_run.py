@@ -265,8 +265,9 @@ def model_deck(card: str, model: str) -> str:
             "noise v(out) ipd lin 5 10meg 50meg 1\nsetplot previous\nwrdata model_noise.txt all\n.endc")
 
 
-# The specification's pulse as benches/pulse.sp drives it: 40 uA, 1 ns up at 50 ns, 4 ns flat, 1 ns
-# down, into the photodiode node, trim code 8 (the fixture's), from rest; max step 0.1 ns.
+# The specification's pulse in benches/pulse.sp's shape (which starts it at 5 ns): 40 uA, 1 ns up at
+# 50 ns, 4 ns flat, 1 ns down, into the photodiode node, trim code 8 (the fixture's), from rest;
+# max step 0.1 ns.
 I_PULSE = 40e-6
 PULSE = ("IPULSE 0 pd pwl(0 0 0.05u 0 0.051u 40u 0.055u 40u 0.056u 0)\n"
          ".control\nsave v(out)\n" + WR + "tran 0.1n 0.15u 0 0.1n\nwrdata {wr} v(out)\n.endc")
@@ -733,7 +734,8 @@ def va_defaults(card: Path, va: Path) -> None:
 
 def pulse_peak(data: dict, file: str) -> float:
     """The pulse's peak of v(OUT) above its baseline (OUT at 49 ns, just before the pulse) between 50
-    and 80 ns, over 40 uA: Ohm, as benches/pulse.sp measures it."""
+    and 80 ns, over 40 uA: Ohm, measured as benches/pulse.sp measures its own (1 ns before the pulse, the
+    30 ns after it)."""
     t, v = vec(data, "time", file), vec(data, "v(out)", file)
     if t[-1] < 0.08e-6 or not np.all(np.isfinite(v)):
         raise BenchError(f"{file}: the transient stops at {t[-1]:g} s or is not finite")

@@ -10,7 +10,7 @@ At the point's corner ($SIGNOFF_HEADER: process, temperature, supply), the fixtu
 (benches/fixture.inc) around circuits/jortia.sp over the leaf cells ($SIGNOFF_NETLIST, the drawn
 core extracted), at trim codes 0 (every switch off) and 15 (every TRIM pin on VDD), five cases:
   rest      the operating point, and 2 us of transient from it;
-  pulse     80 uA, 5 ns (1 ns edges) at 50 ns, as benches/pulse.sp; 2 us;
+  pulse     80 uA, 5 ns (1 ns edges) at 50 ns, benches/pulse.sp's shape (which starts at 5 ns); 2 us;
   clamp     1 mA for 1 us at 1 us into the PD model, as benches/clamp.sp; 20 us after it;
   return    one 800 uA x 5 ns return at 1 us, as benches/overload.sp; 20 us after it;
   iref0     IREF absent (review R26: an SoC idles a channel by removing IREF), VDD at the corner's

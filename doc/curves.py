@@ -66,7 +66,8 @@ def sim_gain(name, corner, codes):
 
 def sim_pulse(name, corner, code):
     """v(OUT) for each amplitude, each pulse its own transient from the operating point: 1 ns up at
-    50 ns, 4 ns flat, 1 ns down (5 ns at half height), steps of 0.1 ns, as benches/pulse.sp."""
+    50 ns, 4 ns flat, 1 ns down (5 ns at half height), steps of 0.1 ns: benches/pulse.sp's shape, which
+    starts at 5 ns."""
     folder = WORK / f"pulse_{name}"
     lines = ["IPULSE 0 pd pwl(0 0 0.05u 0 0.051u 10u 0.055u 10u 0.056u 0)", ".control",
              "set wr_singlescale", "set wr_vecnames", "save v(out)", trim_bits(code, corner["vdd"])]
