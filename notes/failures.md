@@ -562,3 +562,23 @@ or plain ngspice runs of the blocks at the time; the current figures are in READ
   samples, five corners a row, each fault's row at its corners). What is left: operating points
   reused across a run's analyses (every trim point solves four from scratch, ~10 s each, and every
   pulse transient one), which needs nodesets handed between ngspice sessions; not tried here.
+
+## F29 The untrimmed pulse peaked once C_X shrank (review R27, margin_pulse_response)
+- Symptom (whole runs at b68267d and cd09705): pulse_response 6.153 kOhm at slow_hot, 1.55 % inside
+  its 6.25 kOhm limit where every locked row keeps 2 % (6.125); 6.096 at d86b352 before C_X 48.5 ->
+  47.1 um (F25).
+- Cause: C_X's smaller Miller pole with the same lead zero (RCX 110 Ohm, ~450 MHz) leaves the closed
+  loop less damped, and the untrimmed 80 uA pulse at code 8 overshoots.
+- Attempts (`signoff sim signoff/jortia.toml pulse|loop|ac --corner C --samples 0`, in copies of the
+  tree at cbef90b with tia_input redrawn; ac with 50 fF added on OUT1):
+  1. C_X 47.8 um: pulse_response 6.119 kOhm at slow_hot, bandwidth with 50 fF 154.1 MHz,
+     phase_margin 71.2 deg at fast_hot.
+  2. C_X 48.0 um: 6.110 kOhm, 153.4 MHz, 71.4 deg.
+  3. C_X 47.8 um with RCX 10 x 5 um: 6.044 kOhm, 154.0 MHz, 73.5 deg.
+  4. RCX 10 x 5 um (C_X 47.1 um): 6.079 kOhm, 156.6 MHz, 72.7 deg.
+  5. C_X 46.5 um with RCX 10 x 6 um: 6.046 kOhm, 159.4 MHz, 74.2 deg.
+  6. Kept: RCX 10 x 6 um (~160 Ohm, the zero near 300 MHz), C_X 47.1 um: 6.016 kOhm at slow_hot,
+     5.893 at slow_cold, bandwidth 163.2 MHz unloaded and 157.3 MHz with 50 fF at slow_hot,
+     phase_margin 74.9 deg at fast_hot and 77.7 at tt, noise 3.000 pA/rtHz at slow_hot (2.970
+     before). The trim's k moves 2.884 -> 2.889 (make constants); tests/test_production.py's worked
+     figures follow it.
