@@ -431,10 +431,11 @@ def code_control(code: int) -> str:
 
 # Power-up, as benches/power.sp: (name, VDD's rise time from 0, the transient with its end left
 # open). IREF's 1 us edge ends 20 us after VDD is final; each run ends SETTLE_US after that. Time
-# steps of at most 50 ns and 500 ns (the slow ramp moves 1.8 mV in 500 ns). At 100 ns the fast ramp
-# stopped with 'Timestep too small' at fast_cold, code 15, 12 us after IREF, as X fell back and M2
-# took M5's current from the keeper (notes F27); 50 ns and 20 ns passed that edge.
-RAMPS = [("ramp_1us", 1e-6, "tran 10n {end} 0 50n"),
+# steps of at most 20 ns and 500 ns (the slow ramp moves 1.8 mV in 500 ns). The fast ramp stopped
+# with 'Timestep too small' at fast_cold, code 15, 11-12 us after IREF, as X fell back and M2 took
+# M5's current from the keeper: at 100 ns steps (notes F27), and at 50 ns once RCX changed (F29);
+# 20 ns passed that edge both times.
+RAMPS = [("ramp_1us", 1e-6, "tran 10n {end} 0 20n"),
          ("ramp_1ms", 1e-3, "tran 10n {end} 0 500n")]
 
 

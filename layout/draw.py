@@ -257,7 +257,7 @@ def tia_input(ly):
     # sizes (um) as circuits/tia_input.sp
     M1 = dict(w=240, l=0.45, ng=24)     # and M1C, its cascode
     MPX = dict(w=120, l=1.0, ng=12)
-    RSX, RL, RB1, RCX = (4, 7.7), (1, 76), (1, 76), (10, 6)   # (w, l) rppd
+    RSX, RL, RB1, RCX = (4, 7.7), (1, 76), (1, 76), (10, 5)   # (w, l) rppd
     CX = 47.1                           # cap_cmim side
     GAP = 3.0
     top = ly.create_cell("tia_input")

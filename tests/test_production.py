@@ -177,17 +177,17 @@ def test_nominal_part_defaults_from_constants():
     assert isinstance(report, TrimReport) and report.accepted
     assert (report.target_kohm, report.k, report.alpha, report.tol) == (constants.TARGET_KOHM, K, ALPHA, 0.025)
     assert code == 7 and type(code) is int
-    assert report.steps == [(8, 5.1529), (7, pytest.approx(5.033715, rel=1e-6)),
-                            (6, pytest.approx(4.914529, rel=1e-6))]
+    assert report.steps == [(8, 5.1529), (7, pytest.approx(5.033712, rel=1e-6)),
+                            (6, pytest.approx(4.914523, rel=1e-6))]
     assert measure.calls == [8, 7, 6]
-    assert report.r_mid_kohm == 5.1529 and report.rt_kohm == pytest.approx(5.033715, rel=1e-6)
-    assert report.solved_code == pytest.approx(6.717126, abs=1e-6) and report.predicted_code == 7
-    assert report.window_kohm == pytest.approx((4.303265, 6.135258), rel=1e-6)
+    assert report.r_mid_kohm == 5.1529 and report.rt_kohm == pytest.approx(5.033712, rel=1e-6)
+    assert report.solved_code == pytest.approx(6.717155, abs=1e-6) and report.predicted_code == 7
+    assert report.window_kohm == pytest.approx((4.303251, 6.135290), rel=1e-6)
     assert report.error_kind is None and report.message == ""
 
 
-@pytest.mark.parametrize("r_mid, code, rt", [(4.6512, 11, 4.973944), (5.6532, 3, 4.999413),
-                                             (4.8703, 9, 4.982949), (5.0816, 7, 4.964064)])
+@pytest.mark.parametrize("r_mid, code, rt", [(4.6512, 11, 4.973951), (5.6532, 3, 4.999398),
+                                             (4.8703, 9, 4.982952), (5.0816, 7, 4.964061)])
 def test_model_parts(r_mid, code, rt):
     """R_mid of fast_cold and slow_hot from `signoff sim signoff/jortia.toml trim --corner C
     --samples 0` on the circuit at f205626 (trim at 27 C, 3.3 V; the bench's production codes 11 and 3),
@@ -243,8 +243,8 @@ def test_report_text():
     _, ok = production_trim(model(5.1529), part="lot 7 die 12")
     text = ok.text()
     assert text.splitlines()[0] == "production trim: ACCEPT, code 7"
-    assert "part: lot 7 die 12" in text and "R_mid window: 4.30326 to 6.13526 kOhm" in text
-    assert "steps (code: kOhm): 8: 5.1529, 7: 5.03371, 6: 4.91453" in text
+    assert "part: lot 7 die 12" in text and "R_mid window: 4.30325 to 6.13529 kOhm" in text
+    assert "steps (code: kOhm): 8: 5.1529, 7: 5.03371, 6: 4.91452" in text
     assert str(ok) == text
     assert not FIGURE_LINE.search(text), "the trim bench prints the report: no `name = number` lines"
     _, bad = production_trim(model(6.5))

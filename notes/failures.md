@@ -577,8 +577,16 @@ or plain ngspice runs of the blocks at the time; the current figures are in READ
   3. C_X 47.8 um with RCX 10 x 5 um: 6.044 kOhm, 154.0 MHz, 73.5 deg.
   4. RCX 10 x 5 um (C_X 47.1 um): 6.079 kOhm, 156.6 MHz, 72.7 deg.
   5. C_X 46.5 um with RCX 10 x 6 um: 6.046 kOhm, 159.4 MHz, 74.2 deg.
-  6. Kept: RCX 10 x 6 um (~160 Ohm, the zero near 300 MHz), C_X 47.1 um: 6.016 kOhm at slow_hot,
+  6. RCX 10 x 6 um (~160 Ohm, the zero near 300 MHz), C_X 47.1 um: 6.016 kOhm at slow_hot,
      5.893 at slow_cold, bandwidth 163.2 MHz unloaded and 157.3 MHz with 50 fF at slow_hot,
      phase_margin 74.9 deg at fast_hot and 77.7 at tt, noise 3.000 pA/rtHz at slow_hot (2.970
-     before). The trim's k moves 2.884 -> 2.889 (make constants); tests/test_production.py's worked
-     figures follow it.
+     before). But the whole run at 79a68b8 (`signoff run signoff/jortia.toml`) missed
+     overload_window: 2.088 % at slow_cold (1.873 with 110 Ohm; the probe 4 us after the return,
+     +2.09 %, where the others read 0.4-1.7 %); and its stress bench stopped at fast_cold, code 15,
+     with 'Timestep too small' 11 us after IREF in the fast power-up ramp (steps of 50 ns; 30 and 20
+     ns pass that deck, plain ngspice on the run's own deck).
+  7. Kept: RCX 10 x 5 um (~130 Ohm, the zero near 370 MHz), C_X 47.1 um: 6.079 kOhm at slow_hot,
+     bandwidth 156.6 MHz with 50 fF, phase_margin 72.7 deg at fast_hot (attempt 4),
+     overload_window 1.900 % at slow_cold (`signoff sim ... overload --corner slow_cold` on the same
+     copy). The stress bench's fast ramp now steps at most 20 ns. The trim's k moves 2.884 -> 2.888
+     (make constants); tests/test_production.py's worked figures follow it.
