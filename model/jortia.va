@@ -40,13 +40,13 @@ module jortia(IN, OUT, IREF, TRIM0, TRIM1, TRIM2, TRIM3, VDD, VSS);
     parameter real i_vdd = 0.00377213;    // A, VDD pin current besides IREF's
     // Input stage (tia_input, with the clamp on IN).
     parameter real gm1 = 0.00974737;      // S, M1 at low frequency
-    parameter real f_gm1 = 2.8152e+09;    // Hz, pole of gm1 (M1C's source node)
-    parameter real r_x = 13336.6;         // Ohm, X to AC ground: A0 = gm1*r_x
-    parameter real c_x = 3.30315e-12;     // F, C_X (dominant pole)
-    parameter real r_cx = 168.437;        // Ohm, R_CX in series with C_X (lead zero)
-    parameter real c_xp = 2.53119e-13;    // F, other capacitance at X
-    parameter real c_f = 7.36399e-15;     // F, IN to X
-    parameter real c_in = 5.26568e-13;    // F, IN to AC ground (M1, clamp, wiring, C2's top plate)
+    parameter real f_gm1 = 2.81518e+09;   // Hz, pole of gm1 (M1C's source node)
+    parameter real r_x = 13336.2;         // Ohm, X to AC ground: A0 = gm1*r_x
+    parameter real c_x = 3.30197e-12;     // F, C_X (dominant pole)
+    parameter real r_cx = 141.534;        // Ohm, R_CX in series with C_X (lead zero)
+    parameter real c_xp = 2.53253e-13;    // F, other capacitance at X
+    parameter real c_f = 7.3548e-15;      // F, IN to X
+    parameter real c_in = 5.26578e-13;    // F, IN to AC ground (M1, clamp, wiring, C2's top plate)
     parameter real rbias1 = 19595.7;      // Ohm, Rbias1 (IN to VB1)
     // Second stage (tia_gain2).
     parameter real gm2 = 0.0107309;       // S, M2
@@ -90,8 +90,8 @@ module jortia(IN, OUT, IREF, TRIM0, TRIM1, TRIM2, TRIM3, VDD, VSS);
     parameter real f_piz = 2.83274e+06;   // Hz, ... and zero
     // Noise: factors against 4kT (from the blocks' .noise at 50 MHz) and flicker coefficients.
     parameter real nf_rb1 = 1;            // Rbias1's noise against 4kT/Rbias1
-    parameter real gamma1 = 0.949199;     // M1 and its load at X, gate-referred: 4kT*gamma1/gm1
-    parameter real kf1 = 3.94357e-12;     // V^2, M1 flicker: kf1/f at the gate
+    parameter real gamma1 = 0.946479;     // M1 and its load at X, gate-referred: 4kT*gamma1/gm1
+    parameter real kf1 = 3.94375e-12;     // V^2, M1 flicker: kf1/f at the gate
     parameter real gamma5 = 0.858919;     // M5, M5C and their gate lines at VS2: 4kT*gamma5*gm5
     parameter real kf5 = 3.49554e-18;     // A^2, M5 flicker at VS2: kf5/f
     parameter real gamma2 = 0.949941;     // M2: 4kT*gamma2*gm2
