@@ -23,7 +23,11 @@ R16-R24): the test or run that shows it, and its state now. Runs named below:
   rows: the keeper with its sense on VBPC and CGK, C_INT 45 pF, M7C, C_X 47.1 um; the stress bench's
   iref0 case; the rows next_shot and device_voltage_powerup, the fault keeper_onset_vdd). Its figures
   equal those of the same circuits' run at b68267d (the pulse and power benches sped up since,
-  notes F28); the README's results table is this run's.
+  notes F28).
+- **E5**: ``signoff run signoff/jortia.toml`` at commit adb4071 (E4's circuit with RCX ~130 Ohm, notes
+  F29, and the stress bench's fast ramp at 20 ns steps); last line ``SIGNOFF OPEN`` (only
+  device_voltage and device_voltage_powerup open); the README's results table and the datasheet
+  are this run's.
 - **E3**: the CI run of ``.ci/run`` (``make test``: ``signoff run signoff/jortia.toml`` and the drawn
   blocks) at the commit README.md's results table names, with the servo's large-signal route
   (notes F24), the model's passive fit and cards, and the rows ambient_step_5ua, overload_window and
@@ -235,7 +239,8 @@ R16-R24): the test or run that shows it, and its state now. Runs named below:
        dominant pole: the loop rang at ~19 MHz without it, F27), and C_INT 30 -> 45 pF with the fast
        path and the ceiling scaled. E4: next_shot 0.511 % at fast_cold (0.168 % at best), the fault
        caught; in the stress bench M2 keeps 2.70 V at fast_hot in the clamp case (device_voltage_short
-       2.775 V worst, slow_cold). Met.
+       2.775 V worst, slow_cold). E5: next_shot 0.514 % at fast_cold, device_voltage_short 2.776 V at
+       slow_cold, the fault caught. Met.
    * - R26
      - With IREF absent the supply lands on single devices
      - stress bench case iref0 (the operating point with IREF = 0 and 200 us after IREF falls),
@@ -243,7 +248,8 @@ R16-R24): the test or run that shows it, and its state now. Runs named below:
        attempt records notes/attempts/device_voltage-1..4.md, device_voltage_powerup-1..4.md
      - RSB (~1 uA standby) keeps the bias block's own devices inside; the servo still parks at 0. E4:
        device_voltage 3.60 V at fast_cold (iref0; with IREF present 3.17 V, MA, fast_cold, from the
-       bench's ``v_max_iref_v``), device_voltage_powerup 111.3 us at fast_cold. Four attempts
+       bench's ``v_max_iref_v``), device_voltage_powerup 111.3 us at fast_cold; E5 the same (3.60 V, 3.17 V with IREF present,
+       111.27 us). Four attempts
        (out_of_reach). Open (signoff/pending); the datasheet states IREF's sequencing and that the
        IREF-absent state is within the rating only at VDD up to 3.3 V.
    * - R27
@@ -252,12 +258,16 @@ R16-R24): the test or run that shows it, and its state now. Runs named below:
        cell (a copy of the tree; notes F25); row bandwidth
      - MKP 200 -> 40 um (R25), M7C (R28) and C_X 48.5 -> 47.1 um: 156.8 MHz at slow_hot with the 50 fF
        added (151.7 before C_X); with CGK (b68267d's circuits, the same run on a copy) 156.66 MHz.
-       E4 (no load added): bandwidth 161.53 MHz at slow_hot, phase_margin 70.46 deg at fast_hot. Met.
+       E4 (no load added): bandwidth 161.53 MHz at slow_hot, phase_margin 70.46 deg at fast_hot, but
+       pulse_response 6.153 kOhm at slow_hot, 1.55 % inside its limit. RCX 110 -> ~130 Ohm (notes
+       F29, six attempts on copies): 156.6 MHz with the 50 fF added; E5 (no load added): bandwidth
+       161.9 MHz at slow_hot, phase_margin 72.73 deg at fast_hot, pulse_response 6.079 kOhm at
+       slow_hot (2.7 % inside). Met.
    * - R28
      - The follower's current source is not cascoded
      - circuits/tia_follower.sp (M7C on VBFC, a VDD-referenced line of tia_bias); tests/
        test_circuits.py checks that M7's current reaches OUT through M7C on its own line; row psrr
-     - psrr at slow_cold 32.69 -> 34.30 dB (``signoff sim ... psrr``, notes F25); E4: 34.51 dB at
+     - psrr at slow_cold 32.69 -> 34.30 dB (``signoff sim ... psrr``, notes F25); E4 and E5: 34.51 dB at
        slow_cold, its worst corner (limit 30). Met.
    * - R29
      - The gain-mode plan could not be built
