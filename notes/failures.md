@@ -558,6 +558,8 @@ or plain ngspice runs of the blocks at the time; the current figures are in READ
 - `.ci/run` on a fresh clone (empty HOME, ../shared beside it), green: 29:53 at b3bb9ff (spec 1410
   s, faults 288 s) and 26:37 at 8c8f495 (spec 1202 s, faults 314 s), under the 30-minute bar with
   little to spare: the machine's speed alone moves it by minutes.
+- The whole run at adb4071 (RCX ~130 Ohm, the stress bench's fast ramp at 20 ns steps, F29): 27.0
+  minutes (spec 1224 s, faults 396 s, 11,190 s of CPU), with no helper running beside it.
 - Left: the rest is the specification's own count of runs (27 + 64 trim points, 16 pulse
   samples, five corners a row, each fault's row at its corners). What is left: operating points
   reused across a run's analyses (every trim point solves four from scratch, ~10 s each, and every
