@@ -560,6 +560,10 @@ or plain ngspice runs of the blocks at the time; the current figures are in READ
   little to spare: the machine's speed alone moves it by minutes.
 - The whole run at adb4071 (RCX ~130 Ohm, the stress bench's fast ramp at 20 ns steps, F29): 27.0
   minutes (spec 1224 s, faults 396 s, 11,190 s of CPU), with no helper running beside it.
+- `.ci/run` on a fresh clone at 3338114 (empty HOME, ../shared beside it): green, but 33:09, over
+  the 30-minute bar (spec 1474 s, faults 440 s; 229 min of CPU). The same run's spec stage took
+  1224 s in the whole run at adb4071: the stress bench's fast ramp at 20 ns steps (F29) and the
+  machine's speed. Not yet mended.
 - Left: the rest is the specification's own count of runs (27 + 64 trim points, 16 pulse
   samples, five corners a row, each fault's row at its corners). What is left: operating points
   reused across a run's analyses (every trim point solves four from scratch, ~10 s each, and every
