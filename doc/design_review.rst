@@ -26,8 +26,11 @@ R16-R24): the test or run that shows it, and its state now. Runs named below:
   notes F28).
 - **E5**: ``signoff run signoff/jortia.toml`` at commit adb4071 (E4's circuit with RCX ~130 Ohm, notes
   F29, and the stress bench's fast ramp at 20 ns steps); last line ``SIGNOFF OPEN`` (only
-  device_voltage and device_voltage_powerup open); the README's results table and the datasheet
-  are this run's.
+  device_voltage and device_voltage_powerup open).
+- **E6**: the same configuration's run at commit 1e25729 (``.ci/run`` on a fresh clone; since
+  adb4071 only documents and signoff/pending changed); last line ``SIGNOFF OPEN`` likewise. The
+  README's results table and the datasheet are made from it, and every figure they print equals the
+  one made from E5.
 - **E3**: the CI run of ``.ci/run`` (``make test``: ``signoff run signoff/jortia.toml`` and the drawn
   blocks) at the commit README.md's results table names, with the servo's large-signal route
   (notes F24), the model's passive fit and cards, and the rows ambient_step_5ua, overload_window and
@@ -273,3 +276,8 @@ R16-R24): the test or run that shows it, and its state now. Runs named below:
      - The gain-mode plan could not be built
      - the plan was revised (architecture, gain modes); no gain mode is built
      - Open until the gain-mode release.
+   * - R30
+     - Power-up rating, start-up and third-echo statements overclaimed
+     - none; words only (datasheet, README; notes F30)
+     - Narrowed: above 3.3 V until the servo settles, IREF present or not; start-up with IREF 20 us
+       late; third echo fails on slow silicon hot and cold. Closed.

@@ -28,7 +28,8 @@ in this release.
   {{row phase_margin_servo min}} deg, at every corner (rows phase_margin, phase_margin_servo).
 - PI servo on the input bias: recovers from 1 uA ambient steps and one 800 uA, 5 ns return
   (rows ambient_step, overload_recovery); input clamp for 1 mA (rows input_clamp, input_clamp_low).
-- Start-up within {{row startup max}} us of VDD and IREF at every corner (row startup, limit 500 us).
+- Start-up within {{row startup max}} us of VDD and IREF at every corner with IREF final 20 us after VDD
+  (row startup, limit 500 us); IREF arriving with VDD takes longer.
 
 ## Ports
 
@@ -67,8 +68,9 @@ their own (no ESD device in circuits/).
 The supply's upper end, 3.6 V (specification), is above the kit's 3.3 V. The stress bench
 (benches/stress.py) runs, at every corner and at trim codes 0 and 15, the rest state, an 80 uA
 pulse, 1 mA for 1 us into IN and one 800 uA x 5 ns return, each with its recovery, and the
-IREF-absent state (below), and takes the largest |Vgs|, |Vgd|, |Vgb| or |Vds| of every MOS. With
-IREF present no device carries the whole supply: the largest is
+IREF-absent state (below), and takes the largest |Vgs|, |Vgd|, |Vgb| or |Vds| of every MOS. In
+operation, with IREF present and the servo settled after power-up, no device carries the whole
+supply: the largest is
 {{figmax stress.v_max_iref_v}} V over the corners (stress bench, `v_max_iref_v`; the kit's 3.3 V is
 stated at 27 C, and the bench applies it at every corner); over the devices shorter than the rated L
 it is {{row device_voltage_short worst}} V (row device_voltage_short, limit 3.0 V, every case). Over
@@ -80,11 +82,14 @@ collapses and the servo parks its integrator at 0; single devices of the servo (
 then carry the whole supply, so the state is within the kit's rating only while VDD is at most
 3.3 V (stress bench, case iref0: 200 us after IREF falls in 1 us, and the operating point with
 IREF = 0). Keep IREF present whenever VDD is above 3.3 V: a channel idled above 3.3 V needs its supply
-removed with IREF (no power-down ramp is run). At power-up IREF follows VDD: in the power bench's two VDD ramps (0 to VDD in
-1 us and in 1 ms, IREF 20 us late; the set TRIM pins follow VDD) a device spends up to
-{{figmax stress.powerup_over_us}} us above 3.3 V (row device_voltage_powerup, limit 1 us,
-{{row device_voltage_powerup status}}; the same servo devices, while IREF is still absent, each back
-under 3.3 V once IREF is present). These two rows are open (four recorded attempts, notes/failures.md
+removed with IREF (no power-down ramp is run). That keeps the idle state within the rating, but not
+power-up. In the power bench's two VDD ramps (0 to VDD in 1 us and in 1 ms, IREF 20 us late; the set
+TRIM pins follow VDD) a device spends up to {{figmax stress.powerup_over_us}} us above 3.3 V (row
+device_voltage_powerup, limit 1 us, {{row device_voltage_powerup status}}). After a fast VDD ramp to
+3.6 V these servo devices, the keeper MKP and devices of tia_gain2 carry more than 3.3 V until the
+servo has settled, about ten microseconds, even with IREF present from the start, so IREF's
+sequencing does not avoid it (failing): until the servo's integrator has charged, VB1 sits near 0 and
+VS2 near VDD, as with IREF absent. These two rows are open (four recorded attempts, notes/failures.md
 F26).
 A set TRIM pin at VDD drives no MOS gate: the switches' gates come from a resistor and a diode
 clamp (tia_trim), 2.5 to 2.8 V.
@@ -173,9 +178,11 @@ the servo's reference line, not on VDD (notes/failures.md F25).
 (80 uA) echoes 100 ns apart: within {{row echo_pair_80ua worst}} % (row echo_pair_80ua, slow_cold and
 slow_hot, worst at {{row echo_pair_80ua where}}, limit 2 %); 30 ns apart, {{figmax echo.echo80_30ns_err_pct}} %
 (echo bench `echo80_30ns_err_pct`, not judged). A third full-scale echo 100 ns after the second is
-not held at 125 C: {{figmax echo.echo80_third_err_pct}} % at slow_hot (`echo80_third_err_pct`, not
-judged): three falls of VS2 take X under M1C's edge (notes/failures.md F21). One 800 uA, 5 ns return
-(4 pC) leaves the probe's gain within {{row overload_recovery worst}} % after 10 us (row
+not held on slow silicon at 3.0 V. At 125 C it reads {{figmax echo.echo80_third_err_pct}} % at slow_hot
+(`echo80_third_err_pct`, not judged): three falls of VS2 take X under M1C's edge (notes/failures.md
+F21). At -40 C it is not held at code 3, the code the trim gives a slow part (ss, wcs passives;
+Trim below) (failing); the echo bench runs code 8, where it reads {{fig echo.echo80_third_err_pct slow_cold}} % at slow_cold. One
+800 uA, 5 ns return (4 pC) leaves the probe's gain within {{row overload_recovery worst}} % after 10 us (row
 overload_recovery, limit 2 %), and every probe from 2 to 20 us after it within
 {{row overload_window worst}} % (row overload_window, limit 2 %, tt, slow_cold, slow_hot and fast_hot).
 
@@ -185,7 +192,8 @@ the slow corner, 3.0 V and -40 C (row linearity), and within {{row linearity_hot
 
 **Start-up.** After VDD and IREF reach their final values, VS2 settles within 10 mV in at most
 {{row startup max}} us (row startup, worst at {{row startup where}}, limit 500 us; VDD ramps of 1 us and
-1 ms, IREF 20 us late). No enable pin: the part runs whenever VDD and IREF are present.
+1 ms, IREF 20 us late). With IREF arriving with VDD, VS2 takes longer to settle. No enable pin: the
+part runs whenever VDD and IREF are present.
 
 ## Verilog-A model
 

@@ -564,6 +564,9 @@ or plain ngspice runs of the blocks at the time; the current figures are in READ
   the 30-minute bar (spec 1474 s, faults 440 s; 229 min of CPU). The same run's spec stage took
   1224 s in the whole run at adb4071: the stress bench's fast ramp at 20 ns steps (F29) and the
   machine's speed. Not yet mended.
+- `.ci/run` on a fresh clone at 1e25729 (the same circuits and benches): green in about 17 minutes
+  (spec 691 s, faults 233 s), with nothing else running: the machine's speed, not the benches, made
+  the 33:09.
 - Left: the rest is the specification's own count of runs (27 + 64 trim points, 16 pulse
   samples, five corners a row, each fault's row at its corners). What is left: operating points
   reused across a run's analyses (every trim point solves four from scratch, ~10 s each, and every
@@ -596,3 +599,17 @@ or plain ngspice runs of the blocks at the time; the current figures are in READ
      overload_window 1.900 % at slow_cold (`signoff sim ... overload --corner slow_cold` on the same
      copy). The stress bench's fast ramp now steps at most 20 ns. The trim's k moves 2.884 -> 2.888
      (make constants); tests/test_production.py's worked figures follow it.
+
+## F30 The documents claimed more than the runs hold (issue: power-up, start-up, the third echo)
+- Symptom (a case filed against this release, not a run of its benches): at fast_cold, code 11, VDD
+  from 0 to 3.6 V in 1 us with IREF scaled with VDD from the first instant, servo devices (MBF, MSU,
+  PHO2, PAO), the keeper MKP and tia_gain2's devices sit above 3.3 V for about 10 us after IREF is
+  full (8 us at fast_hot). With IREF arriving with VDD, VS2 settles later than row startup's figure
+  at slow_cold (IREF 20 us late in the row). At slow_cold and code 3 (a slow part's trimmed code) a
+  third full-scale echo 100 ns after the second is not held; the echo bench runs code 8.
+- Cause: the datasheet and README put all of device_voltage_powerup down to IREF's absence ("each
+  back under 3.3 V once IREF is present"), gave the start-up figure without the row's condition, and
+  named only 125 C for the third echo. Until the servo's integrator has charged, VB1 sits near 0 and
+  VS2 near VDD whatever IREF does; the stress bench runs power-up only with IREF 20 us late.
+- Fix: words only (doc/datasheet_text.md, doc/datasheet.md, README.md; review R30). No circuit or
+  bench changes; the rows device_voltage and device_voltage_powerup stay open (F26).
