@@ -601,7 +601,7 @@ or plain ngspice runs of the blocks at the time; the current figures are in READ
      (make constants); tests/test_production.py's worked figures follow it.
 
 ## F30 The documents claimed more than the runs hold (issue: power-up, start-up, the third echo)
-- Symptom (a case filed against this release, not a run of its benches): at fast_cold, code 11, VDD
+- Symptom (a case that no bench of this release runs): at fast_cold, code 11, VDD
   from 0 to 3.6 V in 1 us with IREF scaled with VDD from the first instant, servo devices (MBF, MSU,
   PHO2, PAO), the keeper MKP and tia_gain2's devices sit above 3.3 V for about 10 us after IREF is
   full (8 us at fast_hot). With IREF arriving with VDD, VS2 settles later than row startup's figure
