@@ -600,11 +600,11 @@ or plain ngspice runs of the blocks at the time; the current figures are in READ
      copy). The stress bench's fast ramp now steps at most 20 ns. The trim's k moves 2.884 -> 2.888
      (make constants); tests/test_production.py's worked figures follow it.
 
-## F30 The documents claimed more than the runs hold (issue: power-up, start-up, the third echo)
-- Symptom (a case that no bench of this release runs): at fast_cold, code 11, VDD
-  from 0 to 3.6 V in 1 us with IREF scaled with VDD from the first instant, servo devices (MBF, MSU,
-  PHO2, PAO), the keeper MKP and tia_gain2's devices sit above 3.3 V for about 10 us after IREF is
-  full (8 us at fast_hot). With IREF arriving with VDD, VS2 settles later than row startup's figure
+## F30 The documents claimed more than the runs hold (power-up, start-up, the third echo)
+- Symptom (cases that no bench of this release runs, so no figure of ours): at fast_cold, code 11,
+  VDD from 0 to 3.6 V in 1 us with IREF scaled with VDD from the first instant, servo devices (MBF,
+  MSU, PHO2, PAO), the keeper MKP and tia_gain2's devices stay above 3.3 V after IREF is full, until
+  the servo has settled (fast_hot likewise). With IREF arriving with VDD, VS2 settles later than row startup's figure
   at slow_cold (IREF 20 us late in the row). At slow_cold and code 3 (a slow part's trimmed code) a
   third full-scale echo 100 ns after the second is not held; the echo bench runs code 8.
 - Cause: the datasheet and README put all of device_voltage_powerup down to IREF's absence ("each
